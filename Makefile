@@ -1,0 +1,81 @@
+# ============================================================================
+# Makefile -- build, test and sign off orgringbridge
+# ============================================================================
+
+SHELL   := /bin/bash
+BUILD   := build
+RTL     := $(sort $(wildcard rtl/*.sv))
+LOGIC   := $(filter-out rtl/cosim_top.sv,$(RTL))
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CELLS_V := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+TESTS   := $(BUILD)/tests/logic
+
+.PHONY: all cosim logic test tools-test logic-test signoff window clean
+
+all: cosim logic
+
+# ----------------------------------------------------------------------------
+# Logic: d_cosim library and standard-cell netlist
+# ----------------------------------------------------------------------------
+
+cosim: $(BUILD)/cosim/cosim_top.so
+
+# vlnggen names its library after the first .v file and exits 0 when
+# Verilator fails, so the sources go in as one .v file and the library is
+# looked for afterwards.
+$(BUILD)/cosim/cosim_top.so: $(RTL)
+	rm -rf $(BUILD)/cosim && mkdir -p $(BUILD)/cosim
+	cat $(RTL) > $(BUILD)/cosim/cosim_top.v
+	cd $(BUILD)/cosim && ngspice -b -- vlnggen --no-timing -Wno-ASSIGNDLY \
+	    --top-module cosim_top cosim_top.v > vlnggen.log 2>&1
+	test -f $@ || { cat $(BUILD)/cosim/vlnggen.log; exit 1; }
+
+logic: $(BUILD)/logic/channel_logic.spice
+
+$(BUILD)/logic/channel_logic.spice: $(LOGIC) flow/synth.tcl tools/verilog_spice.tcl
+	mkdir -p $(BUILD)/logic
+	TMPDIR=/tmp yosys -q -l $(BUILD)/logic/synth.log -c flow/synth.tcl
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+test: tools-test logic-test signoff
+
+tools-test:
+	tclsh tests/all.tcl
+
+logic-test: all
+	mkdir -p $(TESTS)
+	iverilog -g2012 -s channel_logic_tb -o $(TESTS)/channel_logic_tb.vvp \
+	    $(LOGIC) tests/logic/channel_logic_tb.sv
+	vvp -n $(TESTS)/channel_logic_tb.vvp
+	iverilog -g2012 -s fine_decoder_tb -o $(TESTS)/fine_decoder_tb.vvp \
+	    rtl/fine_decoder.sv tests/logic/fine_decoder_tb.sv
+	vvp -n $(TESTS)/fine_decoder_tb.vvp
+	iverilog -g2012 -gspecify -DGATE_LEVEL -s channel_logic_tb -o $(TESTS)/channel_logic_gate.vvp \
+	    $(CELLS_V)/sg13g2_stdcell.v $(CELLS_V)/sg13g2_udp.v $(BUILD)/logic/channel_logic.v \
+	    tests/logic/channel_logic_tb.sv 2> $(TESTS)/gate_iverilog.log
+	vvp -n $(TESTS)/channel_logic_gate.vvp
+	ngspice -b tests/logic/cosim_smoke.sp
+
+signoff: all
+	@echo "== signoff/pending =="
+	@cat signoff/pending
+	@for config in $(CONFIGS); do \
+	    echo "== signoff run $$config =="; \
+	    signoff run $$config || exit 1; \
+	done
+
+# ----------------------------------------------------------------------------
+# Design studies (not gates)
+# ----------------------------------------------------------------------------
+
+# One delay cell against its control at every corner and crossing, then the
+# window and INL of each V_LS and leg candidate (doc/window_study.rst)
+window:
+	tclsh study/run.tcl -jobs 2 -out $(BUILD)/window -check 0.5
+	tclsh tools/window.tcl $(BUILD)/window -legs "0.25 0.5 0.75 1.0" -pick 0.5,0.75
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,118 @@
+* start-up bench: supplies ramp together, then the ring from its latched state
+
+* ============================================================================
+* startup.sp -- bias and ring start-up, latched common-mode runs
+* ============================================================================
+
+.include ../cells/bias.spice
+.include ../cells/buffer.spice
+.include ../cells/divider.spice
+.include ../cells/core.spice
+.include bridge.spice
+
+.param vdd=1.2 vdda=3.3
+.param ramp=10u held=0 x=-0.4
+
+* ----------------------------------------------------------------------------
+* Supplies and bridge
+* ----------------------------------------------------------------------------
+
+* Both supplies ramp from 0 in the first run. With held=1 they stand at
+* their full value from the start.
+Vdd   vdd  0 pwl(0 {held * vdd}  {ramp} {vdd})
+Vdda  vdda 0 pwl(0 {held * vdda} {ramp} {vdda})
+Vx    x    0 {x}
+Xbrg  vdd mid 0 x bridge
+
+* ----------------------------------------------------------------------------
+* Channel, wired as cells/channel.spice, with ammeters on the bias outputs
+* ----------------------------------------------------------------------------
+
+Xbias    vdda 0 ib_in_meter ib_ls_meter bias
+Vmin     ib_in ib_in_meter 0
+Vmls     ib_ls ib_ls_meter 0
+Xinput   mid vin vin ib_in vdda vdd 0 buffer
+Xlevel   tap vls vls ib_ls vdda vdd 0 buffer
+Xdivider vdd 0 tap divider
+Xcore    vin vls p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 vdd 0 core
+XCwin    vin 0 cparasitic c=15f
+XCwls    vls 0 cparasitic c=15f
+
+* phase wiring and the logic's pins, p0 and p8 clock flops too
+Cp0  p0  0 38f
+Cp1  p1  0 27f
+Cp2  p2  0 27f
+Cp3  p3  0 27f
+Cp4  p4  0 27f
+Cp5  p5  0 27f
+Cp6  p6  0 27f
+Cp7  p7  0 27f
+Cp8  p8  0 32f
+Cp9  p9  0 27f
+Cp10 p10 0 27f
+Cp11 p11 0 27f
+Cp12 p12 0 27f
+Cp13 p13 0 27f
+Cp14 p14 0 27f
+Cp15 p15 0 27f
+
+* ----------------------------------------------------------------------------
+* Initial state of the ring
+* ----------------------------------------------------------------------------
+
+* Common mode latched: both outputs of a stage equal, alternating from stage
+* to stage. Stage 1 carries a 1 mV imbalance in place of noise, and nothing
+* else breaks the symmetry. In the ramp run (held=0) every node starts at 0.
+.ic v(xcore.xring.a1)={held * 0}          v(xcore.xring.b1)={held * 0 + 1m}
+.ic v(xcore.xring.a2)={held * vdd}        v(xcore.xring.b2)={held * vdd}
+.ic v(xcore.xring.a3)={held * 0}          v(xcore.xring.b3)={held * 0}
+.ic v(xcore.xring.a4)={held * vdd}        v(xcore.xring.b4)={held * vdd}
+.ic v(xcore.xring.a5)={held * 0}          v(xcore.xring.b5)={held * 0}
+.ic v(xcore.xring.a6)={held * vdd}        v(xcore.xring.b6)={held * vdd}
+.ic v(xcore.xring.a7)={held * 0}          v(xcore.xring.b7)={held * 0}
+.ic v(xcore.xring.a8)={held * vdd}        v(xcore.xring.b8)={held * vdd}
+
+* ----------------------------------------------------------------------------
+* Operating point hints
+* ----------------------------------------------------------------------------
+
+* At ss_cold no stepping method finds the operating point of the bias and
+* both buffers at full supply from ngspice's own start. In the latched runs
+* their nodes are therefore held near the working point (from a converged
+* ss_cold run) for the operating point, and released with the ring. In the
+* ramp run (held=0) every value is 0, as the supplies are.
+.param k={(1 + x) / 2}
+.ic v(vin)={held*k*vdd} v(vls)={held*0.5*vdd} v(tap)={held*0.5*vdd} v(ib_in)={held*1.76} v(ib_ls)={held*1.76}
+.ic v(xbias.vbn)={held*0.955} v(xbias.vbp)={held*1.75} v(xbias.su)={held*0.005} v(xbias.ns)={held*0.119}
+.ic v(xinput.n1)={held*(1.14 - 0.39*k)} v(xinput.nd)={held*0.873} v(xinput.tail)={held*(1.46 + 0.8*k)}
+.ic v(xlevel.n1)={held*(0.86 + 0.2*k)} v(xlevel.nd)={held*0.873} v(xlevel.tail)={held*1.86}
+
+* ----------------------------------------------------------------------------
+* Runs
+* ----------------------------------------------------------------------------
+
+* Trapezoidal steps at reltol 1e-3. The ramp run only asks whether the ring
+* runs, so its steps may be coarse; the latched runs use 20 ps.
+.option method=trap reltol=1e-3
+
+.control
+save p0 vdd vin vls i(vmin) i(vmls)
+set wr_singlescale
+set wr_vecnames
+
+* supplies ramp together, input at the bottom of the range
+tran 0.2n 11u
+wrdata ramp.txt v(p0) v(vdd) v(vin) v(vls) i(vmin) i(vmls)
+
+* latched common mode at full supply, input at each end
+alterparam held=1
+reset
+tran 20p 1u
+wrdata latched_low.txt v(p0)
+
+alterparam x=0.4
+reset
+tran 20p 1u
+wrdata latched_high.txt v(p0)
+.endc
+.end
