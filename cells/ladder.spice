@@ -3,13 +3,26 @@
 * ============================================================================
 
 * Every resistor is the same 20 kOhm rppd unit, so the weights depend only on
-* matching. A 2R is two units in series. The input node is ctl8 itself, so
-* ctl(i) - vls = (vin - vls) / 2^(8-i).
+* matching. A 2R is two units in series. The input enters ctl8 through one
+* series unit, and every node looks back into the ladder as one unit to vls,
+* so ctl(k) - vls = (vin - vls) / 2^(9-k). The shunts return straight to vls,
+* because a resistor in series with vls would carry the ladder current and
+* put a common weight on every stage.
 
-.subckt ladder vin vls ctl1 ctl2 ctl3 ctl4 ctl5 ctl6 ctl7 vss
+.subckt ladder vin vls ctl1 ctl2 ctl3 ctl4 ctl5 ctl6 ctl7 ctl8 vss
+
+* series R between nodes
+XRc8 vin  ctl8 vss rppd w=1u l=77u b=0     $ 20 kOhm unit, 10 uA at 0.4 V from vls
+XRc7 ctl8 ctl7 vss rppd w=1u l=77u b=0
+XRc6 ctl7 ctl6 vss rppd w=1u l=77u b=0
+XRc5 ctl6 ctl5 vss rppd w=1u l=77u b=0
+XRc4 ctl5 ctl4 vss rppd w=1u l=77u b=0
+XRc3 ctl4 ctl3 vss rppd w=1u l=77u b=0
+XRc2 ctl3 ctl2 vss rppd w=1u l=77u b=0
+XRc1 ctl2 ctl1 vss rppd w=1u l=77u b=0
 
 * shunt 2R at each node
-XRs8a vin  s8  vss rppd w=1u l=77u b=0     $ 20 kOhm unit, 13 uA at 0.26 V
+XRs8a ctl8 s8  vss rppd w=1u l=77u b=0
 XRs8b s8   vls vss rppd w=1u l=77u b=0
 XRs7a ctl7 s7  vss rppd w=1u l=77u b=0
 XRs7b s7   vls vss rppd w=1u l=77u b=0
@@ -26,21 +39,12 @@ XRs2b s2   vls vss rppd w=1u l=77u b=0
 XRs1a ctl1 s1  vss rppd w=1u l=77u b=0
 XRs1b s1   vls vss rppd w=1u l=77u b=0
 
-* series R between nodes
-XRc7 vin  ctl7 vss rppd w=1u l=77u b=0
-XRc6 ctl7 ctl6 vss rppd w=1u l=77u b=0
-XRc5 ctl6 ctl5 vss rppd w=1u l=77u b=0
-XRc4 ctl5 ctl4 vss rppd w=1u l=77u b=0
-XRc3 ctl4 ctl3 vss rppd w=1u l=77u b=0
-XRc2 ctl3 ctl2 vss rppd w=1u l=77u b=0
-XRc1 ctl2 ctl1 vss rppd w=1u l=77u b=0
-
 * termination 2R at ctl1
 XRt1a ctl1 t1  vss rppd w=1u l=77u b=0
 XRt1b t1   vls vss rppd w=1u l=77u b=0
 
 * wire loads, 40 um of Metal2 a node
-XCw8 vin  vss cparasitic c=4f
+XCw8 ctl8 vss cparasitic c=4f
 XCw7 ctl7 vss cparasitic c=4f
 XCw6 ctl6 vss cparasitic c=4f
 XCw5 ctl5 vss cparasitic c=4f
