@@ -9,10 +9,11 @@ LOGIC   := $(filter-out rtl/cosim_top.sv,$(RTL))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS_V := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 TESTS   := $(BUILD)/tests/logic
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all cosim logic test tools-test logic-test signoff window clean
+.PHONY: all cosim logic layout test tools-test logic-test signoff window clean
 
-all: cosim logic
+all: cosim logic layout
 
 # ----------------------------------------------------------------------------
 # Logic: d_cosim library and standard-cell netlist
@@ -35,6 +36,20 @@ logic: $(BUILD)/logic/channel_logic.spice
 $(BUILD)/logic/channel_logic.spice: $(LOGIC) flow/synth.tcl tools/verilog_spice.tcl
 	mkdir -p $(BUILD)/logic
 	TMPDIR=/tmp yosys -q -l $(BUILD)/logic/synth.log -c flow/synth.tcl
+
+# ----------------------------------------------------------------------------
+# Layout of the core
+# ----------------------------------------------------------------------------
+
+layout: $(BUILD)/layout/core.gds
+
+# Magic reports a failing command and goes on reading its input, so it reads
+# no terminal here, and the drawing is looked for afterwards.
+$(BUILD)/layout/core.gds: layout/core.tcl
+	rm -rf $(BUILD)/layout && mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    $(CURDIR)/layout/core.tcl < /dev/null > magic.log 2>&1
+	test -f $@ || { cat $(BUILD)/layout/magic.log; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -43,14 +43,5 @@ XRs1b s1   vls vss rppd w=1u l=77u b=0
 XRt1a ctl1 t1  vss rppd w=1u l=77u b=0
 XRt1b t1   vls vss rppd w=1u l=77u b=0
 
-* wire loads, 40 um of Metal2 a node
-XCw8 ctl8 vss cparasitic c=4f
-XCw7 ctl7 vss cparasitic c=4f
-XCw6 ctl6 vss cparasitic c=4f
-XCw5 ctl5 vss cparasitic c=4f
-XCw4 ctl4 vss cparasitic c=4f
-XCw3 ctl3 vss cparasitic c=4f
-XCw2 ctl2 vss cparasitic c=4f
-XCw1 ctl1 vss cparasitic c=4f
 
 .ends ladder

@@ -1,0 +1,845 @@
+# ============================================================================
+# core.tcl -- Magic drawing of the ladder, ring and decoupling
+# ============================================================================
+
+# ----------------------------------------------------------------------------
+# Sizes
+# ----------------------------------------------------------------------------
+
+# Transistors of cells/delay_cell.spice and cells/phase_buffer.spice, total
+# width and length in um. The p half of the delay cell mirrors the n half.
+#          kind   w      l      fingers
+set mos {
+    Mpn    pmos   4.4    0.13   2
+    Mcn    pmos   1.4    0.13   1
+    Mnn    nmos   6.6    0.13   2
+    Msn    nmos   4.0    2.0    1
+    Mln    nmos   3.0    2.0    1
+    Mp1    pmos   0.3    0.13   1
+    Mn1    nmos   0.15   0.13   1
+    Mp2    pmos   1.2    0.13   1
+    Mn2    nmos   0.6    0.13   1
+}
+
+# rppd unit of cells/ladder.spice and of the leg filter in cells/core.spice
+set unit_w 1.0
+set unit_l 77.0
+
+# cmim of cells/core.spice, top plate net first
+#          net    w      l
+set caps {
+    Cg     vleg   26.0   26.0
+    C8     ctl8   18.0   18.0
+    C7     ctl7   18.0   18.0
+}
+
+# Unit row from left to right, with the nets at the top and bottom ends. The
+# two units of each 2R lie mirrored about the middle of the ladder, so both
+# share one centroid, and the series units fill the middle. The dummies end
+# on vls at both ends.
+#          top    bottom
+set row {
+    dummy  vls    vls
+    Rt1a   ctl1   t1
+    Rs1a   ctl1   s1
+    Rs2a   s2     ctl2
+    Rs3a   ctl3   s3
+    Rs4a   s4     ctl4
+    Rs5a   ctl5   s5
+    Rs6a   s6     ctl6
+    Rs7a   ctl7   s7
+    Rs8a   s8     ctl8
+    Rc8    vin    ctl8
+    Rc7    ctl7   ctl8
+    Rc6    ctl7   ctl6
+    Rc5    ctl5   ctl6
+    Rc4    ctl5   ctl4
+    Rc3    ctl3   ctl4
+    Rc2    ctl3   ctl2
+    Rc1    ctl1   ctl2
+    Rs8b   s8     vls
+    Rs7b   vls    s7
+    Rs6b   s6     vls
+    Rs5b   vls    s5
+    Rs4b   s4     vls
+    Rs3b   vls    s3
+    Rs2b   s2     vls
+    Rs1b   vls    s1
+    Rt1b   vls    t1
+    dummy  vls    vls
+    Rg1    vls    g1
+    Rg2    g2     g1
+    Rg3    g2     g3
+    Rg4    g4     g3
+    Rg5    g4     vleg
+}
+
+# Tracks above the row (outwards) and below it, down to the ring
+set top_tracks    {s8 s6 s4 s2 ctl1 ctl3 ctl5 ctl7 vls vin}
+set bottom_tracks {t1 s1 s3 s5 s7 vls ctl8 ctl7 ctl6 ctl5 ctl4 ctl3 ctl2 ctl1 vleg vss}
+
+# Ring order along the row, folded so that every stage drives a stage at
+# most two places away, and the lanes of each stage's outputs a and b. The
+# a nodes run on the lower four lanes and the b nodes on the upper four, so
+# that no node runs beside its complement.
+set order {1 8 2 7 3 6 4 5}
+set lanes {1 {0 4} 2 {1 5} 3 {0 4} 4 {1 5} 5 {2 6} 6 {3 7} 7 {2 6} 8 {3 7}}
+
+# ----------------------------------------------------------------------------
+# Drawing rules
+# ----------------------------------------------------------------------------
+
+set grid        0.005
+set pitch_unit  1.48   ;# rppd units of the kit's array
+set column_gap  0.6
+set slice_edge  0.5
+set track_pitch 0.5
+set lane_pitch  0.7
+set track_width 0.2
+set chan_pitch  0.6
+set chan_width  0.3
+set wire_width  0.3
+set jog_width   0.2
+set tap_gap     0.6
+
+# ----------------------------------------------------------------------------
+# Primitives
+# ----------------------------------------------------------------------------
+
+proc snap {value} {
+    global grid
+    return [format %.3f [expr {round($value / $grid) * $grid}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
+        [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# A box of half sizes dx, dy about a point. The centre is snapped first, so
+# that a via keeps its exact size.
+proc square {layer x y dx {dy ""}} {
+    if {$dy eq ""} {
+        set dy $dx
+    }
+    set x [snap $x]
+    set y [snap $y]
+    rect $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+}
+
+# Horizontal and vertical wires between via centres, with an end cap
+proc hwire {layer width y x1 x2} {
+    set half [expr {$width / 2.0}]
+    set y [snap $y]
+    rect $layer [expr {[snap [expr {min($x1, $x2)}]] - 0.15}] [expr {$y - $half}] \
+        [expr {[snap [expr {max($x1, $x2)}]] + 0.15}] [expr {$y + $half}]
+}
+
+proc vwire {layer width x y1 y2} {
+    set half [expr {$width / 2.0}]
+    set x [snap $x]
+    rect $layer [expr {$x - $half}] [expr {[snap [expr {min($y1, $y2)}]] - 0.15}] \
+        [expr {$x + $half}] [expr {[snap [expr {max($y1, $y2)}]] + 0.15}]
+}
+
+# Vias from metal lower to metal upper, landing pads big enough for the
+# minimum area of the metals in between, drawn along x or y
+proc stack {x y lower upper {along y}} {
+    for {set level $lower} {$level <= $upper} {incr level} {
+        if {$level > $lower && $level < $upper && $along eq "x"} {
+            square m$level $x $y 0.3 0.15
+        } elseif {$level > $lower && $level < $upper} {
+            square m$level $x $y 0.15 0.3
+        } else {
+            square m$level $x $y 0.15
+        }
+    }
+    for {set level $lower} {$level < $upper} {incr level} {
+        square via$level $x $y 0.1
+    }
+}
+
+proc label_on {name layer x y} {
+    box values [snap $x] [snap $y] [snap $x] [snap $y]
+    label $name c $layer
+}
+
+proc port_on {name layer x y} {
+    label_on $name $layer $x $y
+    select area label
+    port make
+    select clear
+}
+
+# Substrate and well tap strips along x, centred on y
+proc tap_strip {kind x1 x2 y {inset 0}} {
+    if {$kind eq "p"} {
+        set diffusion psd
+        set contact psc
+    } else {
+        set diffusion nsd
+        set contact nsc
+    }
+    rect m1 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    set x1 [expr {$x1 + $inset}]
+    set x2 [expr {$x2 - $inset}]
+    rect $diffusion $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+    rect $contact [expr {$x1 + 0.2}] [expr {$y - 0.08}] [expr {$x2 - 0.2}] [expr {$y + 0.08}]
+}
+
+proc tap_ring {kind x1 y1 x2 y2} {
+    tap_strip $kind $x1 $x2 $y1
+    tap_strip $kind $x1 $x2 $y2
+    if {$kind eq "p"} {
+        set diffusion psd
+        set contact psc
+    } else {
+        set diffusion nsd
+        set contact nsc
+    }
+    foreach x [list $x1 $x2] {
+        rect $diffusion [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
+        rect m1 [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] $y2
+        rect $contact [expr {$x - 0.08}] [expr {$y1 + 0.5}] [expr {$x + 0.08}] [expr {$y2 - 0.5}]
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Device cells from the kit's generators
+# ----------------------------------------------------------------------------
+
+proc generate {cell generator parameters} {
+    set defaults [sg13g2::${generator}_defaults]
+    cellname create $cell
+    pushstack $cell
+    sg13g2::${generator}_draw [dict merge $defaults $parameters]
+    popstack
+}
+
+# Extent of one layer in a device cell
+proc extent {cell layers} {
+    load $cell
+    select top cell
+    set bbox [box values]
+    box values {*}$bbox
+    select area $layers
+    set found [select bbox]
+    select clear
+    return $found
+}
+
+# A transistor with its gate contacts on one side, and its outline: contact
+# columns and gate pads in the cell's own coordinates
+proc transistor {cell kind w l fingers gate {source_via 0}} {
+    global shape
+    generate $cell sg13_lv_$kind [dict create \
+        w [snap [expr {$w / $fingers}]] l $l nf $fingers \
+        topc [expr {$gate eq "top"}] botc [expr {$gate eq "bottom"}] \
+        viagate 0 viasrc $source_via conn_gates [expr {$fingers > 1}] doports 0]
+    load $cell
+    select top cell
+    set bbox [box values]
+    set contact [expr {$kind eq "pmos" ? "pdc" : "ndc"}]
+    set shape($cell) [dict create bbox $bbox fingers $fingers \
+        contacts [extent $cell $contact] pads [extent $cell pc]]
+}
+
+# Place a transistor with its contact columns centred on x and their bottom
+# or top end on y. Returns the columns {x role} and the spans in the parent.
+proc place {cell x y end {orient 0}} {
+    global shape
+    lassign [dict get $shape($cell) bbox] bx1 by1 bx2 by2
+    lassign [dict get $shape($cell) contacts] cx1 cy1 cx2 cy2
+    lassign [dict get $shape($cell) pads] px1 py1 px2 py2
+    set fingers [dict get $shape($cell) fingers]
+    set middle [expr {($cx1 + $cx2) / 2.0}]
+    if {$orient eq "h"} {
+        set left [expr {$x - ($bx2 - $middle)}]
+    } else {
+        set left [expr {$x - ($middle - $bx1)}]
+    }
+    if {$end eq "bottom"} {
+        set bottom [expr {$y - ($cy1 - $by1)}]
+    } else {
+        set bottom [expr {$y - ($cy2 - $by1)}]
+    }
+    box values [snap $left] [snap $bottom] [snap $left] [snap $bottom]
+    getcell $cell $orient
+
+    set shift [expr {$bottom - $by1}]
+    set step [expr {($cx2 - $cx1 - 0.16) / $fingers}]
+    set columns {}
+    for {set i 0} {$i <= $fingers} {incr i} {
+        set u [expr {$cx1 + 0.08 + $i * $step}]
+        set role [expr {$i % 2 ? "S" : "D"}]
+        lappend columns [list [mirror $u $x $middle $orient] $role]
+    }
+    return [dict create columns $columns \
+        bottom [expr {$cy1 + $shift}] top [expr {$cy2 + $shift}] \
+        pad_low [expr {$py1 + $shift}] pad_high [expr {$py2 + $shift}] \
+        gate_x [mirror [expr {($px1 + $px2) / 2.0}] $x $middle $orient]]
+}
+
+proc mirror {u x middle orient} {
+    if {$orient eq "h"} {
+        return [expr {$x - ($u - $middle)}]
+    }
+    return [expr {$x + ($u - $middle)}]
+}
+
+proc columns_of {device role} {
+    set found {}
+    foreach column [dict get $device columns] {
+        if {[lindex $column 1] eq $role} {
+            lappend found [lindex $column 0]
+        }
+    }
+    return $found
+}
+
+# ----------------------------------------------------------------------------
+# Build the device cells
+# ----------------------------------------------------------------------------
+
+foreach {name kind w l fingers} $mos {
+    set size($name) [list $kind $w $l $fingers]
+}
+
+# Row A pmos gates up, row B nmos gates down, row C nmos gates up. Sources
+# leave in Metal1, drains in Metal2.
+foreach name {Mpn Mcn Mp1 Mp2} {
+    transistor $name {*}$size($name) top
+}
+foreach name {Mnn Mn1 Mn2} {
+    transistor $name {*}$size($name) bottom
+}
+foreach name {Msn Mln} {
+    transistor $name {*}$size($name) top
+}
+
+generate unit rppd [dict create w $unit_w l $unit_l bar 0 guard 0 doports 0]
+load unit
+select top cell
+set unit_box [box values]
+
+foreach {name net w l} $caps {
+    generate $name cap_cmim [dict create w $w l $l doports 0]
+    load $name
+    select top cell
+    set cap_box($name) [box values]
+    set cap_top($name) [extent $name m6]
+}
+
+# ----------------------------------------------------------------------------
+# Slice: one delay cell and the buffers of its two outputs
+# ----------------------------------------------------------------------------
+
+# Rows A (pmos) and B (nmos) in columns, left to right. Each column pairs an
+# inverter's devices, so their gates and drains meet in straight links. The
+# p half of the delay cell and buffer b mirror the n half and buffer a.
+#          upper        lower        orientation
+set columns {
+    Mp2a  Mp2   Mn2a  Mn2   0
+    Mp1a  Mp1   Mn1a  Mn1   0
+    Mcn   Mcn   -     -     0
+    Mpn   Mpn   Mnn   Mnn   0
+    Mpp   Mpn   Mnp   Mnn   h
+    Mcp   Mcn   -     -     h
+    Mp1b  Mp1   Mn1b  Mn1   h
+    Mp2b  Mp2   Mn2b  Mn2   h
+}
+
+# Row C, the starving devices, under the middle of the slice
+set starving {
+    Mln   Mln   0
+    Msn   Msn   0
+    Msp   Msn   h
+    Mlp   Mln   h
+}
+
+proc cell_width {cell} {
+    global shape
+    lassign [dict get $shape($cell) contacts] x1 y1 x2 y2
+    return [expr {$x2 - $x1}]
+}
+
+# Height from the contact end to the far edge of the gate pads
+proc reach {cell} {
+    global shape
+    lassign [dict get $shape($cell) contacts] cx1 cy1 cx2 cy2
+    lassign [dict get $shape($cell) pads] px1 py1 px2 py2
+    return [expr {max($py2, $cy2) - min($py1, $cy1)}]
+}
+
+# horizontal plan
+set x $slice_edge
+set centres {}
+foreach {upper cell_a lower cell_b orient} $columns {
+    set width [cell_width $cell_a]
+    if {$lower ne "-"} {
+        set width [expr {max($width, [cell_width $cell_b])}]
+    }
+    lappend centres [expr {$x + $width / 2.0}]
+    set x [expr {$x + $width + $column_gap}]
+}
+set rows_ab [expr {$x - $column_gap + $slice_edge}]
+set rows_c 0
+foreach {name cell orient} $starving {
+    set rows_c [expr {$rows_c + [cell_width $cell] + $column_gap}]
+}
+set rows_c [expr {$rows_c - $column_gap + 2 * $slice_edge}]
+set slice_width [snap [expr {max($rows_ab, $rows_c)}]]
+set centres [lmap centre $centres {expr {$centre + ($slice_width - $rows_ab) / 2.0}}]
+set middle [expr {$slice_width / 2.0}]
+
+# vertical plan, from the vdd rail up
+set reach_a 0
+set reach_b 0
+foreach {upper cell_a lower cell_b orient} $columns {
+    set reach_a [expr {max($reach_a, [reach $cell_a])}]
+    if {$lower ne "-"} {
+        set reach_b [expr {max($reach_b, [reach $cell_b])}]
+    }
+}
+set reach_c 0
+foreach {name cell orient} $starving {
+    set reach_c [expr {max($reach_c, [reach $cell])}]
+}
+set lane_y {}
+for {set i 0} {$i < 8} {incr i} {
+    lappend lane_y [expr {0.5 + $i * $lane_pitch}]
+}
+set vdd_y   0.6
+set row_a   [expr {$vdd_y + 0.3 + $tap_gap + 0.07}]
+set gap_low [expr {max($row_a + $reach_a, [lindex $lane_y end]) + 0.5}]
+set index 0
+foreach net {outp mid in outn} {
+    set local_y($net) [expr {$gap_low + $index * $track_pitch}]
+    incr index
+}
+set gap_high [expr {$local_y(outn) + 0.5}]
+set row_b   [expr {$gap_high + $reach_b}]
+set vss_y   [expr {$row_b + 0.07 + $tap_gap + 0.3}]
+set row_c   [expr {$vss_y + 0.3 + $tap_gap + 0.07}]
+set ctl_y   [expr {$row_c + $reach_c + 0.5}]
+set leg_y   [expr {$ctl_y + $chan_pitch}]
+set slice_height [snap [expr {$leg_y + 0.6}]]
+
+load slice
+foreach {upper cell_a lower cell_b orient} $columns centre $centres {
+    set device($upper) [place $cell_a $centre $row_a bottom $orient]
+    if {$lower ne "-"} {
+        set device($lower) [place $cell_b $centre $row_b top $orient]
+    }
+}
+set x [expr {$middle - ($rows_c - 2 * $slice_edge) / 2.0}]
+foreach {name cell orient} $starving {
+    set width [cell_width $cell]
+    set device($name) [place $cell [expr {$x + $width / 2.0}] $row_c bottom $orient]
+    set x [expr {$x + $width + $column_gap}]
+}
+
+# rails and well
+tap_strip n 0 $slice_width $vdd_y 0.3
+tap_strip p 0 $slice_width $vss_y
+rect nwell 0 [expr {$vdd_y - 0.62}] $slice_width [expr {$row_a + $reach_a + 0.4}]
+
+# sources to the rails
+foreach name {Mp2a Mp1a Mcn Mpn Mpp Mcp Mp1b Mp2b} {
+    foreach x [columns_of $device($name) S] {
+        rect m1 [expr {$x - 0.13}] $vdd_y [expr {$x + 0.13}] [expr {[dict get $device($name) bottom] + 0.1}]
+    }
+}
+
+# Drain contacts of narrow devices hold too little Metal1 alone, so each
+# drain column grows away from its gate pads
+foreach name {Mp2a Mp1a Mcn Mpn Mpp Mcp Mp1b Mp2b} {
+    foreach x [columns_of $device($name) D] {
+        set y [dict get $device($name) bottom]
+        rect m1 [expr {$x - 0.13}] [expr {$y - 0.25}] [expr {$x + 0.13}] [expr {$y + 0.1}]
+    }
+}
+foreach name {Mn2a Mn1a Mnn Mnp Mn1b Mn2b} {
+    foreach x [columns_of $device($name) D] {
+        set y [dict get $device($name) top]
+        rect m1 [expr {$x - 0.13}] [expr {$y - 0.1}] [expr {$x + 0.13}] [expr {$y + 0.25}]
+    }
+}
+foreach name {Mln Msn Msp Mlp} {
+    foreach x [columns_of $device($name) S] {
+        rect m1 [expr {$x - 0.13}] $vss_y [expr {$x + 0.13}] [expr {[dict get $device($name) bottom] + 0.1}]
+    }
+}
+foreach name {Mn2a Mn1a Mn1b Mn2b} {
+    foreach x [columns_of $device($name) S] {
+        rect m1 [expr {$x - 0.13}] [expr {[dict get $device($name) top] - 0.1}] [expr {$x + 0.13}] $vss_y
+    }
+}
+
+# Tails on a Metal2 bar over the vss rail. The input pair's sources rise in
+# Metal1 and change to Metal2 just under the rail, which keeps Metal2 off
+# the length of the device beside its drains.
+set tail_via [expr {$vss_y - 0.3 - $tap_gap / 2.0}]
+foreach {pair main leg} {Mnn Msn Mln Mnp Msp Mlp} {
+    set xs {}
+    foreach x [columns_of $device($pair) S] {
+        rect m1 [expr {$x - 0.13}] [expr {[dict get $device($pair) top] - 0.1}] [expr {$x + 0.13}] [expr {$tail_via + 0.15}]
+        stack $x $tail_via 1 2
+        vwire m2 $wire_width $x $tail_via $vss_y
+        lappend xs $x
+    }
+    foreach name [list $main $leg] {
+        foreach x [columns_of $device($name) D] {
+            rect m2 [expr {$x - 0.15}] $vss_y [expr {$x + 0.15}] [expr {[dict get $device($name) bottom] + 0.1}]
+            lappend xs $x
+        }
+    }
+    hwire m2 $wire_width $vss_y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+}
+
+# Gate links run in Metal1 over the first source column, which leaves the
+# gap through the other end of the device. A lone upper device reaches the
+# top of the gap.
+proc gate_link {upper {lower ""}} {
+    global device gap_high
+    set x [lindex [columns_of $device($upper) S] 0]
+    set gate [dict get $device($upper) gate_x]
+    set y2 [expr {$lower eq "" ? $gap_high : [dict get $device($lower) pad_high]}]
+    rect m1 [expr {min($x, $gate) - 0.13}] [dict get $device($upper) pad_low] \
+        [expr {max($x, $gate) + 0.13}] $y2
+    return $x
+}
+
+proc drain_link {upper {lower ""}} {
+    global device gap_high
+    set xs {}
+    foreach x [columns_of $device($upper) D] {
+        if {$lower eq ""} {
+            set x2 $x
+            set y2 $gap_high
+        } else {
+            set x2 [lindex [columns_of $device($lower) D] [llength $xs]]
+            set y2 [expr {[dict get $device($lower) bottom] + 0.1}]
+        }
+        rect m2 [expr {min($x, $x2) - 0.15}] [expr {[dict get $device($upper) top] - 0.1}] \
+            [expr {max($x, $x2) + 0.15}] $y2
+        lappend xs $x
+    }
+    return $xs
+}
+
+# taps of a gate link or a drain link onto a Metal3 track
+proc gate_tap {x y} {
+    square m2 $x $y 0.14 0.28
+    square m3 $x $y 0.35 0.12
+    square via1 $x $y 0.1
+    square via2 $x $y 0.1
+}
+
+proc drain_tap {x y} {
+    square m3 $x $y 0.15 0.12
+    square via2 $x $y 0.1
+}
+
+proc track {y xs} {
+    global track_width
+    hwire m3 $track_width $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+}
+
+set gate(inp)  [gate_link Mpn Mnn]
+set gate(inn)  [gate_link Mpp Mnp]
+set gate(cn)   [gate_link Mcn]
+set gate(cp)   [gate_link Mcp]
+set gate(a1)   [gate_link Mp1a Mn1a]
+set gate(a2)   [gate_link Mp2a Mn2a]
+set gate(b1)   [gate_link Mp1b Mn1b]
+set gate(b2)   [gate_link Mp2b Mn2b]
+set drain(outn) [concat [drain_link Mpn Mnn] [drain_link Mcn]]
+set drain(outp) [concat [drain_link Mpp Mnp] [drain_link Mcp]]
+set drain(a1)   [drain_link Mp1a Mn1a]
+set drain(b1)   [drain_link Mp1b Mn1b]
+set drain(a2)   [drain_link Mp2a Mn2a]
+set drain(b2)   [drain_link Mp2b Mn2b]
+
+# ring nodes, with a free place for the jog to the lanes
+set jog(outn) [expr {([lindex $centres 2] + [lindex $centres 3]) / 2.0}]
+set jog(outp) [expr {([lindex $centres 4] + [lindex $centres 5]) / 2.0}]
+foreach {net cross buffer} {outn cp b1 outp cn a1} {
+    foreach x $drain($net) {
+        drain_tap $x $local_y($net)
+    }
+    gate_tap $gate($cross) $local_y($net)
+    gate_tap $gate($buffer) $local_y($net)
+    track $local_y($net) [concat $drain($net) $gate($cross) $gate($buffer) $jog($net)]
+}
+gate_tap $gate(inp) $local_y(in)
+gate_tap $gate(inn) $local_y(in)
+
+# buffer middle nodes
+foreach {first second} {a1 a2 b1 b2} {
+    foreach x $drain($first) {
+        drain_tap $x $local_y(mid)
+    }
+    gate_tap $gate($second) $local_y(mid)
+    track $local_y(mid) [concat $drain($first) $gate($second)]
+}
+
+# buffer outputs down to the bottom edge in Metal4
+foreach net {a2 b2} {
+    set x [lindex $drain($net) 0]
+    stack $x $local_y(in) 2 4 x
+    vwire m4 $wire_width $x 0 $local_y(in)
+    set phase($net) $x
+}
+
+# control and leg gates up to their Metal2 trunks, then Metal4 to the top edge
+foreach {name net} {Msn ctl Msp ctl Mln leg Mlp leg} {
+    set x [dict get $device($name) gate_x]
+    set y [expr {$net eq "ctl" ? $ctl_y : $leg_y}]
+    rect m1 [expr {$x - 0.15}] [dict get $device($name) pad_low] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    stack $x $y 1 2
+    lappend trunk($net) $x
+}
+set riser(ctl) [expr {$middle - 0.6}]
+set riser(leg) [expr {$middle + 0.6}]
+foreach {net y} [list ctl $ctl_y leg $leg_y] {
+    set xs [lsort -real [concat $trunk($net) $riser($net)]]
+    hwire m2 $chan_width $y [lindex $xs 0] [lindex $xs end]
+    stack $riser($net) $y 2 4
+    vwire m4 $wire_width $riser($net) $y $slice_height
+}
+
+select top cell
+set slice_box [box values]
+
+# ----------------------------------------------------------------------------
+# Top cell
+# ----------------------------------------------------------------------------
+
+load core
+
+# ladder row and its tracks
+lassign $unit_box ux1 uy1 ux2 uy2
+foreach net {ctl7 ctl5 ctl3 ctl1 vls} {
+    set drop($net) [expr {0.6 + [llength [array names drop]] * $chan_pitch}]
+}
+set ladder_x0 [expr {$drop(vls) + 1.4}]
+set ring_x0 $ladder_x0
+set first_unit [expr {$ladder_x0 + 1.0 + $unit_w / 2.0}]
+set units [expr {[llength $row] / 3}]
+set last_unit [expr {$first_unit + ($units - 1) * $pitch_unit}]
+set ladder_x1 [expr {$last_unit + $unit_w / 2.0 + 1.0}]
+
+set ring_y0 1.0
+set slice_y [expr {$ring_y0 + 1.0}]
+set ring_y1 [expr {$slice_y + $slice_height + 0.8}]
+set index 0
+foreach net [lreverse $bottom_tracks] {
+    set low($net) [expr {$ring_y1 + $index * $chan_pitch}]
+    incr index
+}
+set ladder_y0 [expr {$low(t1) + 1.2}]
+set unit_y [expr {$ladder_y0 + 1.0 - $uy1}]
+set ladder_y1 [expr {$unit_y + $uy2 + 1.0}]
+set index 0
+foreach net $top_tracks {
+    set high($net) [expr {$ladder_y1 + 1.2 + $index * $chan_pitch}]
+    incr index
+}
+
+set position 0
+foreach {name top bottom} $row {
+    set x [expr {$first_unit + $position * $pitch_unit}]
+    box values [snap [expr {$x - $unit_w / 2.0}]] [snap [expr {$unit_y + $uy1}]] \
+        [snap [expr {$x - $unit_w / 2.0}]] [snap [expr {$unit_y + $uy1}]]
+    getcell unit
+    lappend ends(top,$top) $x
+    lappend ends(bottom,$bottom) $x
+    incr position
+}
+tap_ring p $ladder_x0 $ladder_y0 $ladder_x1 $ladder_y1
+
+# One implant block over the whole row, since blocks of single units would
+# leave gaps narrower than the block spacing
+property MASKHINTS_EXTBLOCK [join [list \
+    [snap [expr {$first_unit - $unit_w / 2.0 - 0.18}]] [snap [expr {$unit_y + $uy1 - 0.18}]] \
+    [snap [expr {$last_unit + $unit_w / 2.0 + 0.18}]] [snap [expr {$unit_y + $uy2 + 0.18}]]]]
+
+# unit ends: a stub to the net's track, or a strap between two neighbours
+set head(top)    [expr {$unit_y + $uy2 - 0.185}]
+set head(bottom) [expr {$unit_y + $uy1 + 0.185}]
+foreach key [lsort [array names ends]] {
+    lassign [split $key ,] side net
+    set xs [lsort -real $ends($key)]
+    if {$side eq "top" && [info exists high($net)]} {
+        set target $high($net)
+    } elseif {$side eq "bottom" && [info exists low($net)]} {
+        set target $low($net)
+    } else {
+        hwire m2 0.37 $head($side) [lindex $xs 0] [lindex $xs end]
+        continue
+    }
+    foreach x $xs {
+        vwire m2 $wire_width $x $head($side) $target
+        stack $x $target 2 3
+        lappend span($side,$net) $x
+    }
+}
+
+# nets of both sides, and the ports, through the column left of the row
+foreach net {ctl7 ctl5 ctl3 ctl1 vls} {
+    stack $drop($net) $high($net) 3 4
+    stack $drop($net) $low($net) 3 4
+    vwire m4 $wire_width $drop($net) $low($net) $high($net)
+    lappend span(top,$net) $drop($net)
+    lappend span(bottom,$net) $drop($net)
+}
+lappend span(top,vin) 0.3
+lappend span(top,vls) 0.3
+
+# ring of slices, outputs of each stage on its lanes to the next stage
+set ring_x1 [expr {$ring_x0 + 1.0 + 8 * $slice_width + 1.0}]
+tap_ring p $ring_x0 $ring_y0 $ring_x1 $ring_y1
+for {set position 0} {$position < 8} {incr position} {
+    set stage [lindex $order $position]
+    set slice_x($stage) [expr {$ring_x0 + 1.0 + $position * $slice_width}]
+    set x [snap [expr {$slice_x($stage) + [lindex $slice_box 0]}]]
+    set y [snap [expr {$slice_y + [lindex $slice_box 1]}]]
+    box values $x $y $x $y
+    getcell slice
+}
+
+# vss rail of the slices into the ring, vdd rail port
+set y [expr {$slice_y + $vss_y}]
+foreach {x1 x2} [list $ring_x0 [expr {$ring_x0 + 1.0}] [expr {$ring_x1 - 1.0}] $ring_x1] {
+    rect psd $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+    rect m1 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+}
+set x [expr {$ring_x0 + 1.0}]
+rect m1 $x [expr {$slice_y + $vdd_y - 0.25}] [expr {$x + 0.6}] [expr {$slice_y + $vdd_y + 0.25}]
+port_on vdd m1 [expr {$x + 0.3}] [expr {$slice_y + $vdd_y}]
+
+# Every pair of lanes carries one stage's outputs two slices on. A pair
+# that only goes one slice on is drawn two slices long too, so that every
+# ring node carries the same wire.
+set lane_length [expr {2 * $slice_width}]
+set ring_middle [expr {($ring_x0 + $ring_x1) / 2.0}]
+foreach {stage pair} $lanes {
+    set next [expr {$stage % 8 + 1}]
+    if {$stage == 8} {
+        set nets {outp inn outn inp}
+    } else {
+        set nets {outp inp outn inn}
+    }
+    foreach {source sink} $nets lane $pair {
+        set y [expr {$slice_y + [lindex $lane_y $lane]}]
+        set bottom [expr {$slice_y + [lindex $lane_y 0]}]
+        set x1 [expr {$slice_x($stage) + $jog($source)}]
+        set y1 [expr {$slice_y + $local_y($source)}]
+        set x2 [expr {$slice_x($next) + $gate($sink)}]
+        set y2 [expr {$slice_y + $local_y(in)}]
+        foreach {x yend} [list $x1 $y1 $x2 $y2] {
+            stack $x $yend 3 4
+            stack $x $y 3 4
+            vwire m4 $jog_width $x $bottom $yend
+        }
+        set left [expr {min($x1, $x2)}]
+        set right [expr {max($x1, $x2)}]
+        set short [expr {$lane_length - ($right - $left)}]
+        if {$short > 0 && $left < $ring_middle} {
+            set right [expr {$right + $short}]
+        } elseif {$short > 0} {
+            set left [expr {$left - $short}]
+        }
+        hwire m3 $track_width $y $left $right
+    }
+}
+
+# phase outputs on Metal4 to the bottom edge
+foreach stage $order {
+    foreach {net number} [list a2 [expr {$stage - 1}] b2 [expr {$stage + 7}]] {
+        set x [expr {$slice_x($stage) + $phase($net)}]
+        vwire m4 $wire_width $x 0.15 $slice_y
+        port_on p$number m4 $x 0.3
+    }
+}
+
+# Control risers all reach the top control track and the leg risers the leg
+# track, so every stage sees the same wire on its control node
+set top_ctl [expr {max($low(ctl1), $low(ctl8))}]
+foreach stage $order {
+    set x [expr {$slice_x($stage) + $riser(ctl)}]
+    vwire m4 $wire_width $x [expr {$slice_y + $slice_height}] $top_ctl
+    stack $x $low(ctl$stage) 3 4
+    lappend span(bottom,ctl$stage) $x
+    set x [expr {$slice_x($stage) + $riser(leg)}]
+    vwire m4 $wire_width $x [expr {$slice_y + $slice_height}] $low(vleg)
+    stack $x $low(vleg) 3 4
+    lappend span(bottom,vleg) $x
+}
+
+# decoupling right of the ladder, top plates down to their tracks through an
+# island of Metal5, bottom plates to vss
+set x [expr {$ladder_x1 + 3.0}]
+foreach {name net w l} $caps {
+    lassign $cap_box($name) cx1 cy1 cx2 cy2
+    lassign $cap_top($name) tx1 ty1 tx2 ty2
+    set bottom [expr {$ladder_y0 + 4.0}]
+    box values [snap $x] [snap $bottom] [snap $x] [snap $bottom]
+    getcell $name
+    set centre [expr {$x - $cx1}]
+    set plate [expr {$bottom - $cy1}]
+    set island [expr {$bottom - 2.0}]
+    rect m6 [expr {$centre - 1.0}] [expr {$plate + $ty1 + 0.5}] [expr {$centre + 1.0}] [expr {$island - 0.8}]
+    rect m5 [expr {$centre - 0.8}] [expr {$island - 1.6}] [expr {$centre + 0.8}] [expr {$island + 0.6}]
+    square via5 $centre $island 0.32
+    set y [expr {$island - 1.1}]
+    square via4 $centre $y 0.1
+    stack $centre $y 4 4
+    vwire m4 $wire_width $centre $y $low($net)
+    stack $centre $low($net) 3 4
+    lappend span(bottom,$net) $centre
+
+    set tab [expr {$x + 1.0}]
+    rect m5 [expr {$tab - 0.5}] [expr {$bottom - 1.2}] [expr {$tab + 0.5}] [expr {$bottom + 0.1}]
+    set y [expr {$bottom - 0.8}]
+    square via4 $tab $y 0.1
+    stack $tab $y 4 4
+    vwire m4 $wire_width $tab $y $low(vss)
+    stack $tab $low(vss) 3 4
+    lappend span(bottom,vss) $tab
+    set x [expr {$x + ($cx2 - $cx1) + 1.5}]
+}
+
+# ladder ring to vss
+set x [expr {$ladder_x1 - 0.6}]
+stack $x $ladder_y0 1 4
+vwire m4 $wire_width $x $ladder_y0 $low(vss)
+stack $x $low(vss) 3 4
+lappend span(bottom,vss) $x
+
+# vss track on the top side of the slice ring, tied down at both ends
+lappend span(bottom,vss) $ring_x0 $ring_x1
+foreach x [list [expr {$ring_x0 + 0.3}] [expr {$ring_x1 - 0.3}]] {
+    stack $x $low(vss) 1 3
+}
+
+# tracks
+foreach key [array names span] {
+    lassign [split $key ,] side net
+    set y [expr {$side eq "top" ? $high($net) : $low($net)}]
+    set xs [lsort -real $span($key)]
+    hwire m3 $chan_width $y [lindex $xs 0] [lindex $xs end]
+}
+
+# ports and probed nets
+port_on vin m3 0.3 $high(vin)
+port_on vls m3 0.3 $high(vls)
+port_on vss m1 [expr {$ring_x0 + 2.0}] $ring_y0
+foreach net {ctl1 ctl2 ctl3 ctl4 ctl5 ctl6 ctl7 ctl8 vleg} {
+    label_on $net m3 [lindex [lsort -real $span(bottom,$net)] 0] $low($net)
+}
+
+gds write core.gds
+quit -noprompt
