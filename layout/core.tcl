@@ -99,7 +99,6 @@ set track_width 0.2
 set chan_pitch  0.6
 set chan_width  0.3
 set wire_width  0.3
-set jog_width   0.2
 set tap_gap     0.6
 
 # ----------------------------------------------------------------------------
@@ -364,12 +363,18 @@ proc cell_width {cell} {
     return [expr {$x2 - $x1}]
 }
 
-# Height from the contact end to the far edge of the gate pads
-proc reach {cell} {
+proc height {cell} {
+    global shape
+    lassign [dict get $shape($cell) contacts] x1 y1 x2 y2
+    return [expr {$y2 - $y1}]
+}
+
+# How far the gate pads reach past the contact columns
+proc overhang {cell} {
     global shape
     lassign [dict get $shape($cell) contacts] cx1 cy1 cx2 cy2
     lassign [dict get $shape($cell) pads] px1 py1 px2 py2
-    return [expr {max($py2, $cy2) - min($py1, $cy1)}]
+    return [expr {max($py2 - $cy2, $cy1 - $py1)}]
 }
 
 # horizontal plan
@@ -393,44 +398,50 @@ set slice_width [snap [expr {max($rows_ab, $rows_c)}]]
 set centres [lmap centre $centres {expr {$centre + ($slice_width - $rows_ab) / 2.0}}]
 set middle [expr {$slice_width / 2.0}]
 
-# vertical plan, from the vdd rail up
-set reach_a 0
-set reach_b 0
+# Vertical plan, from the vdd rail up. Rows A and B line up their gate ends
+# on the gap, so that every link across it is as short as the gap.
+foreach name {height_a height_b height_c overhang_a overhang_b overhang_c} {
+    set $name 0
+}
 foreach {upper cell_a lower cell_b orient} $columns {
-    set reach_a [expr {max($reach_a, [reach $cell_a])}]
+    set height_a [expr {max($height_a, [height $cell_a])}]
+    set overhang_a [expr {max($overhang_a, [overhang $cell_a])}]
     if {$lower ne "-"} {
-        set reach_b [expr {max($reach_b, [reach $cell_b])}]
+        set height_b [expr {max($height_b, [height $cell_b])}]
+        set overhang_b [expr {max($overhang_b, [overhang $cell_b])}]
     }
 }
-set reach_c 0
 foreach {name cell orient} $starving {
-    set reach_c [expr {max($reach_c, [reach $cell])}]
-}
-set lane_y {}
-for {set i 0} {$i < 8} {incr i} {
-    lappend lane_y [expr {0.5 + $i * $lane_pitch}]
+    set height_c [expr {max($height_c, [height $cell])}]
+    set overhang_c [expr {max($overhang_c, [overhang $cell])}]
 }
 set vdd_y   0.6
-set row_a   [expr {$vdd_y + 0.3 + $tap_gap + 0.07}]
-set gap_low [expr {max($row_a + $reach_a, [lindex $lane_y end]) + 0.5}]
+set row_a   [expr {$vdd_y + 0.3 + $tap_gap + 0.07 + $height_a}]
+set gap_low [expr {$row_a + $overhang_a + 0.5}]
 set index 0
 foreach net {outp mid in outn} {
     set local_y($net) [expr {$gap_low + $index * $track_pitch}]
     incr index
 }
 set gap_high [expr {$local_y(outn) + 0.5}]
-set row_b   [expr {$gap_high + $reach_b}]
-set vss_y   [expr {$row_b + 0.07 + $tap_gap + 0.3}]
+
+# Metal5 lanes of the ring over the middle of the gap
+set lane_y {}
+for {set i 0} {$i < 8} {incr i} {
+    lappend lane_y [expr {($gap_low + $gap_high) / 2.0 + ($i - 3.5) * $lane_pitch}]
+}
+set row_b   [expr {$gap_high + $overhang_b}]
+set vss_y   [expr {$row_b + $height_b + 0.07 + $tap_gap + 0.3}]
 set row_c   [expr {$vss_y + 0.3 + $tap_gap + 0.07}]
-set ctl_y   [expr {$row_c + $reach_c + 0.5}]
+set ctl_y   [expr {$row_c + $height_c + $overhang_c + 0.5}]
 set leg_y   [expr {$ctl_y + $chan_pitch}]
 set slice_height [snap [expr {$leg_y + 0.6}]]
 
 load slice
 foreach {upper cell_a lower cell_b orient} $columns centre $centres {
-    set device($upper) [place $cell_a $centre $row_a bottom $orient]
+    set device($upper) [place $cell_a $centre $row_a top $orient]
     if {$lower ne "-"} {
-        set device($lower) [place $cell_b $centre $row_b top $orient]
+        set device($lower) [place $cell_b $centre $row_b bottom $orient]
     }
 }
 set x [expr {$middle - ($rows_c - 2 * $slice_edge) / 2.0}]
@@ -443,7 +454,7 @@ foreach {name cell orient} $starving {
 # rails and well
 tap_strip n 0 $slice_width $vdd_y 0.3
 tap_strip p 0 $slice_width $vss_y
-rect nwell 0 [expr {$vdd_y - 0.62}] $slice_width [expr {$row_a + $reach_a + 0.4}]
+rect nwell 0 [expr {$vdd_y - 0.62}] $slice_width [expr {$row_a + $overhang_a + 0.4}]
 
 # sources to the rails
 foreach name {Mp2a Mp1a Mcn Mpn Mpp Mcp Mp1b Mp2b} {
@@ -499,25 +510,25 @@ foreach {pair main leg} {Mnn Msn Mln Mnp Msp Mlp} {
 }
 
 # Gate links run in Metal1 over the first source column, which leaves the
-# gap through the other end of the device. A lone upper device reaches the
-# top of the gap.
+# gap through the other end of the device. A lone upper device's link stops
+# at its track.
 proc gate_link {upper {lower ""}} {
-    global device gap_high
+    global device local_y
     set x [lindex [columns_of $device($upper) S] 0]
     set gate [dict get $device($upper) gate_x]
-    set y2 [expr {$lower eq "" ? $gap_high : [dict get $device($lower) pad_high]}]
+    set y2 [expr {[info exists local_y($lower)] ? $local_y($lower) + 0.3 : [dict get $device($lower) pad_high]}]
     rect m1 [expr {min($x, $gate) - 0.13}] [dict get $device($upper) pad_low] \
         [expr {max($x, $gate) + 0.13}] $y2
     return $x
 }
 
 proc drain_link {upper {lower ""}} {
-    global device gap_high
+    global device local_y
     set xs {}
     foreach x [columns_of $device($upper) D] {
-        if {$lower eq ""} {
+        if {[info exists local_y($lower)]} {
             set x2 $x
-            set y2 $gap_high
+            set y2 [expr {$local_y($lower) + 0.15}]
         } else {
             set x2 [lindex [columns_of $device($lower) D] [llength $xs]]
             set y2 [expr {[dict get $device($lower) bottom] + 0.1}]
@@ -549,14 +560,14 @@ proc track {y xs} {
 
 set gate(inp)  [gate_link Mpn Mnn]
 set gate(inn)  [gate_link Mpp Mnp]
-set gate(cn)   [gate_link Mcn]
-set gate(cp)   [gate_link Mcp]
+set gate(cn)   [gate_link Mcn outp]
+set gate(cp)   [gate_link Mcp outn]
 set gate(a1)   [gate_link Mp1a Mn1a]
 set gate(a2)   [gate_link Mp2a Mn2a]
 set gate(b1)   [gate_link Mp1b Mn1b]
 set gate(b2)   [gate_link Mp2b Mn2b]
-set drain(outn) [concat [drain_link Mpn Mnn] [drain_link Mcn]]
-set drain(outp) [concat [drain_link Mpp Mnp] [drain_link Mcp]]
+set drain(outn) [concat [drain_link Mpn Mnn] [drain_link Mcn outn]]
+set drain(outp) [concat [drain_link Mpp Mnp] [drain_link Mcp outp]]
 set drain(a1)   [drain_link Mp1a Mn1a]
 set drain(b1)   [drain_link Mp1b Mn1b]
 set drain(a2)   [drain_link Mp2a Mn2a]
@@ -734,15 +745,15 @@ foreach {stage pair} $lanes {
     }
     foreach {source sink} $nets lane $pair {
         set y [expr {$slice_y + [lindex $lane_y $lane]}]
-        set bottom [expr {$slice_y + [lindex $lane_y 0]}]
         set x1 [expr {$slice_x($stage) + $jog($source)}]
         set y1 [expr {$slice_y + $local_y($source)}]
         set x2 [expr {$slice_x($next) + $gate($sink)}]
         set y2 [expr {$slice_y + $local_y(in)}]
         foreach {x yend} [list $x1 $y1 $x2 $y2] {
             stack $x $yend 3 4
-            stack $x $y 3 4
-            vwire m4 $jog_width $x $bottom $yend
+            stack $x $y 4 5 x
+            set middle_y [expr {($y + $yend) / 2.0}]
+            vwire m4 $wire_width $x [expr {min($y, $yend, $middle_y - 0.1)}] [expr {max($y, $yend, $middle_y + 0.1)}]
         }
         set left [expr {min($x1, $x2)}]
         set right [expr {max($x1, $x2)}]
@@ -752,7 +763,7 @@ foreach {stage pair} $lanes {
         } elseif {$short > 0} {
             set left [expr {$left - $short}]
         }
-        hwire m3 $track_width $y $left $right
+        hwire m5 $track_width $y $left $right
     }
 }
 
