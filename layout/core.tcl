@@ -90,7 +90,7 @@ set lanes {1 {0 4} 2 {1 5} 3 {0 4} 4 {1 5} 5 {2 6} 6 {3 7} 7 {2 6} 8 {3 7}}
 # ----------------------------------------------------------------------------
 
 set grid        0.005
-set pitch_unit  1.48   ;# rppd units of the kit's array
+set unit_space  0.48   ;# rppd spacing of the kit's arrays
 set column_gap  0.6
 set slice_edge  0.5
 set track_pitch 0.5
@@ -171,15 +171,12 @@ proc port_on {name layer x y} {
     select clear
 }
 
-# Substrate and well tap strips along x, centred on y
+# Substrate (p) and well (n) tap strips along x centred on y, and rings of
+# them on centre lines. The diffusion of a strip may stop short of its metal.
+array set tap {p {psd psc} n {nsd nsc}}
+
 proc tap_strip {kind x1 x2 y {inset 0}} {
-    if {$kind eq "p"} {
-        set diffusion psd
-        set contact psc
-    } else {
-        set diffusion nsd
-        set contact nsc
-    }
+    lassign $::tap($kind) diffusion contact
     rect m1 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
     set x1 [expr {$x1 + $inset}]
     set x2 [expr {$x2 - $inset}]
@@ -188,15 +185,9 @@ proc tap_strip {kind x1 x2 y {inset 0}} {
 }
 
 proc tap_ring {kind x1 y1 x2 y2} {
+    lassign $::tap($kind) diffusion contact
     tap_strip $kind $x1 $x2 $y1
     tap_strip $kind $x1 $x2 $y2
-    if {$kind eq "p"} {
-        set diffusion psd
-        set contact psc
-    } else {
-        set diffusion nsd
-        set contact nsc
-    }
     foreach x [list $x1 $x2] {
         rect $diffusion [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
         rect m1 [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] $y2
@@ -216,7 +207,7 @@ proc generate {cell generator parameters} {
     popstack
 }
 
-# Extent of one layer in a device cell
+# Extent of some layers in a device cell
 proc extent {cell layers} {
     load $cell
     select top cell
@@ -230,12 +221,12 @@ proc extent {cell layers} {
 
 # A transistor with its gate contacts on one side, and its outline: contact
 # columns and gate pads in the cell's own coordinates
-proc transistor {cell kind w l fingers gate {source_via 0}} {
+proc transistor {cell kind w l fingers gate} {
     global shape
     generate $cell sg13_lv_$kind [dict create \
         w [snap [expr {$w / $fingers}]] l $l nf $fingers \
         topc [expr {$gate eq "top"}] botc [expr {$gate eq "bottom"}] \
-        viagate 0 viasrc $source_via conn_gates [expr {$fingers > 1}] doports 0]
+        viagate 0 viasrc 0 conn_gates [expr {$fingers > 1}] doports 0]
     load $cell
     select top cell
     set bbox [box values]
@@ -244,47 +235,35 @@ proc transistor {cell kind w l fingers gate {source_via 0}} {
         contacts [extent $cell $contact] pads [extent $cell pc]]
 }
 
-# Place a transistor with its contact columns centred on x and their bottom
-# or top end on y. Returns the columns {x role} and the spans in the parent.
+# Place a transistor, turned over left to right with orient h, so that its
+# contact columns are centred on x and their bottom or top end lies on y.
+# Returns the columns {x role} and the spans of contacts and gate pads.
 proc place {cell x y end {orient 0}} {
     global shape
     lassign [dict get $shape($cell) bbox] bx1 by1 bx2 by2
     lassign [dict get $shape($cell) contacts] cx1 cy1 cx2 cy2
     lassign [dict get $shape($cell) pads] px1 py1 px2 py2
     set fingers [dict get $shape($cell) fingers]
-    set middle [expr {($cx1 + $cx2) / 2.0}]
-    if {$orient eq "h"} {
-        set left [expr {$x - ($bx2 - $middle)}]
-    } else {
-        set left [expr {$x - ($middle - $bx1)}]
-    }
-    if {$end eq "bottom"} {
-        set bottom [expr {$y - ($cy1 - $by1)}]
-    } else {
-        set bottom [expr {$y - ($cy2 - $by1)}]
-    }
-    box values [snap $left] [snap $bottom] [snap $left] [snap $bottom]
+    set half [expr {($cx2 - $cx1) / 2.0}]
+    set left [snap [expr {$orient eq "h" ? $x - ($bx2 - $cx2) - $half : $x - ($cx1 - $bx1) - $half}]]
+    set bottom [snap [expr {$y - ($end eq "bottom" ? $cy1 : $cy2) + $by1}]]
+    box values $left $bottom $left $bottom
     getcell $cell $orient
 
+    # cell x to parent x
+    set flip [expr {$orient eq "h" ? -1 : 1}]
+    set origin [expr {$orient eq "h" ? $left + $bx2 : $left - $bx1}]
     set shift [expr {$bottom - $by1}]
     set step [expr {($cx2 - $cx1 - 0.16) / $fingers}]
     set columns {}
     for {set i 0} {$i <= $fingers} {incr i} {
         set u [expr {$cx1 + 0.08 + $i * $step}]
-        set role [expr {$i % 2 ? "S" : "D"}]
-        lappend columns [list [mirror $u $x $middle $orient] $role]
+        lappend columns [list [expr {$origin + $flip * $u}] [expr {$i % 2 ? "S" : "D"}]]
     }
     return [dict create columns $columns \
         bottom [expr {$cy1 + $shift}] top [expr {$cy2 + $shift}] \
         pad_low [expr {$py1 + $shift}] pad_high [expr {$py2 + $shift}] \
-        gate_x [mirror [expr {($px1 + $px2) / 2.0}] $x $middle $orient]]
-}
-
-proc mirror {u x middle orient} {
-    if {$orient eq "h"} {
-        return [expr {$x - ($u - $middle)}]
-    }
-    return [expr {$x + ($u - $middle)}]
+        gate_x [expr {$origin + $flip * ($px1 + $px2) / 2.0}]]
 }
 
 proc columns_of {device role} {
@@ -456,35 +435,30 @@ tap_strip n 0 $slice_width $vdd_y 0.3
 tap_strip p 0 $slice_width $vss_y
 rect nwell 0 [expr {$vdd_y - 0.62}] $slice_width [expr {$row_a + $overhang_a + 0.4}]
 
-# sources to the rails
-foreach name {Mp2a Mp1a Mcn Mpn Mpp Mcp Mp1b Mp2b} {
-    foreach x [columns_of $device($name) S] {
-        rect m1 [expr {$x - 0.13}] $vdd_y [expr {$x + 0.13}] [expr {[dict get $device($name) bottom] + 0.1}]
-    }
+# Sources to their rails in Metal1. Drain contacts of narrow devices hold
+# too little Metal1 alone, so each drain column grows away from its gates.
+proc column_m1 {x y1 y2} {
+    rect m1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
 }
-
-# Drain contacts of narrow devices hold too little Metal1 alone, so each
-# drain column grows away from its gate pads
-foreach name {Mp2a Mp1a Mcn Mpn Mpp Mcp Mp1b Mp2b} {
+foreach name {Mp2a Mp1a Mcn Mpn Mpp Mcp Mp1b Mp2b Mln Msn Msp Mlp} {
+    set y [dict get $device($name) bottom]
+    set rail [expr {[string index $name 1] in {s l} ? $vss_y : $vdd_y}]
+    foreach x [columns_of $device($name) S] {
+        column_m1 $x $rail [expr {$y + 0.1}]
+    }
     foreach x [columns_of $device($name) D] {
-        set y [dict get $device($name) bottom]
-        rect m1 [expr {$x - 0.13}] [expr {$y - 0.25}] [expr {$x + 0.13}] [expr {$y + 0.1}]
+        column_m1 $x [expr {$y - 0.25}] [expr {$y + 0.1}]
     }
 }
 foreach name {Mn2a Mn1a Mnn Mnp Mn1b Mn2b} {
+    set y [dict get $device($name) top]
     foreach x [columns_of $device($name) D] {
-        set y [dict get $device($name) top]
-        rect m1 [expr {$x - 0.13}] [expr {$y - 0.1}] [expr {$x + 0.13}] [expr {$y + 0.25}]
+        column_m1 $x [expr {$y - 0.1}] [expr {$y + 0.25}]
     }
-}
-foreach name {Mln Msn Msp Mlp} {
-    foreach x [columns_of $device($name) S] {
-        rect m1 [expr {$x - 0.13}] $vss_y [expr {$x + 0.13}] [expr {[dict get $device($name) bottom] + 0.1}]
-    }
-}
-foreach name {Mn2a Mn1a Mn1b Mn2b} {
-    foreach x [columns_of $device($name) S] {
-        rect m1 [expr {$x - 0.13}] [expr {[dict get $device($name) top] - 0.1}] [expr {$x + 0.13}] $vss_y
+    if {$name ni {Mnn Mnp}} {
+        foreach x [columns_of $device($name) S] {
+            column_m1 $x [expr {$y - 0.1}] $vss_y
+        }
     }
 }
 
@@ -495,7 +469,7 @@ set tail_via [expr {$vss_y - 0.3 - $tap_gap / 2.0}]
 foreach {pair main leg} {Mnn Msn Mln Mnp Msp Mlp} {
     set xs {}
     foreach x [columns_of $device($pair) S] {
-        rect m1 [expr {$x - 0.13}] [expr {[dict get $device($pair) top] - 0.1}] [expr {$x + 0.13}] [expr {$tail_via + 0.15}]
+        column_m1 $x [expr {[dict get $device($pair) top] - 0.1}] [expr {$tail_via + 0.15}]
         stack $x $tail_via 1 2
         vwire m2 $wire_width $x $tail_via $vss_y
         lappend xs $x
@@ -639,6 +613,7 @@ set ladder_x0 [expr {$drop(vls) + 1.4}]
 set ring_x0 $ladder_x0
 set first_unit [expr {$ladder_x0 + 1.0 + $unit_w / 2.0}]
 set units [expr {[llength $row] / 3}]
+set pitch_unit [expr {$unit_w + $unit_space}]
 set last_unit [expr {$first_unit + ($units - 1) * $pitch_unit}]
 set ladder_x1 [expr {$last_unit + $unit_w / 2.0 + 1.0}]
 
@@ -650,7 +625,7 @@ foreach net [lreverse $bottom_tracks] {
     set low($net) [expr {$ring_y1 + $index * $chan_pitch}]
     incr index
 }
-set ladder_y0 [expr {$low(t1) + 1.2}]
+set ladder_y0 [expr {$low([lindex $bottom_tracks 0]) + 1.2}]
 set unit_y [expr {$ladder_y0 + 1.0 - $uy1}]
 set ladder_y1 [expr {$unit_y + $uy2 + 1.0}]
 set index 0
