@@ -483,29 +483,29 @@ foreach {pair main leg} {Mnn Msn Mln Mnp Msp Mlp} {
     hwire m2 $wire_width $vss_y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
 }
 
-# Gate links run in Metal1 over the first source column, which leaves the
-# gap through the other end of the device. A lone upper device's link stops
-# at its track.
-proc gate_link {upper {lower ""}} {
+# Links from a device of row A to its partner in row B, or, for a device
+# with no partner, up to a track. Gate links run in Metal1 over the first
+# source column, which leaves the device through its other end.
+proc gate_link {upper to} {
     global device local_y
     set x [lindex [columns_of $device($upper) S] 0]
     set gate [dict get $device($upper) gate_x]
-    set y2 [expr {[info exists local_y($lower)] ? $local_y($lower) + 0.3 : [dict get $device($lower) pad_high]}]
+    set y2 [expr {[info exists local_y($to)] ? $local_y($to) + 0.3 : [dict get $device($to) pad_high]}]
     rect m1 [expr {min($x, $gate) - 0.13}] [dict get $device($upper) pad_low] \
         [expr {max($x, $gate) + 0.13}] $y2
     return $x
 }
 
-proc drain_link {upper {lower ""}} {
+proc drain_link {upper to} {
     global device local_y
     set xs {}
     foreach x [columns_of $device($upper) D] {
-        if {[info exists local_y($lower)]} {
+        if {[info exists local_y($to)]} {
             set x2 $x
-            set y2 [expr {$local_y($lower) + 0.15}]
+            set y2 [expr {$local_y($to) + 0.15}]
         } else {
-            set x2 [lindex [columns_of $device($lower) D] [llength $xs]]
-            set y2 [expr {[dict get $device($lower) bottom] + 0.1}]
+            set x2 [lindex [columns_of $device($to) D] [llength $xs]]
+            set y2 [expr {[dict get $device($to) bottom] + 0.1}]
         }
         rect m2 [expr {min($x, $x2) - 0.15}] [expr {[dict get $device($upper) top] - 0.1}] \
             [expr {max($x, $x2) + 0.15}] $y2
