@@ -637,8 +637,8 @@ foreach net $top_tracks {
 set position 0
 foreach {name top bottom} $row {
     set x [expr {$first_unit + $position * $pitch_unit}]
-    box values [snap [expr {$x - $unit_w / 2.0}]] [snap [expr {$unit_y + $uy1}]] \
-        [snap [expr {$x - $unit_w / 2.0}]] [snap [expr {$unit_y + $uy1}]]
+    set corner [list [snap [expr {$x - ($ux2 - $ux1) / 2.0}]] [snap [expr {$unit_y + $uy1}]]]
+    box values {*}$corner {*}$corner
     getcell unit
     lappend ends(top,$top) $x
     lappend ends(bottom,$bottom) $x
