@@ -29,5 +29,4 @@ XMlp  tailp vls vss   vss sg13_lv_nmos w=3u   l=2u    as=1.02p  ad=1.02p  ps=6.6
 XMcn  outn outp vdd   vdd sg13_lv_pmos w=1.4u l=0.13u as=0.476p ad=0.476p ps=3.48u  pd=3.48u   $ sources more than a full tail, so the latched common mode is unstable
 XMcp  outp outn vdd   vdd sg13_lv_pmos w=1.4u l=0.13u as=0.476p ad=0.476p ps=3.48u  pd=3.48u
 
-
 .ends delay_cell

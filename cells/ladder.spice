@@ -43,5 +43,4 @@ XRs1b s1   vls vss rppd w=1u l=77u b=0
 XRt1a ctl1 t1  vss rppd w=1u l=77u b=0
 XRt1b t1   vls vss rppd w=1u l=77u b=0
 
-
 .ends ladder
