@@ -29,6 +29,7 @@ module channel_logic #(
     logic [1:0]  sampled_gray_half;
     logic [3:0]  sampled_held_rise;
     logic [3:0]  sampled_held_fall;
+    logic        ring_ready;
     logic [3:0]  fine;
     logic [9:0]  total;
 
@@ -67,11 +68,11 @@ module channel_logic #(
     );
 
     // clk domain
-    phase_sampler #(.WIDTH(28)) u_sampler (
+    phase_sampler #(.WIDTH(29)) u_sampler (
         .clk      (clk),
         .rst_n    (clk_rst_n),
-        .async_in ({held_fall, held_rise, gray_half, gray, phase}),
-        .sampled  ({sampled_held_fall, sampled_held_rise, sampled_gray_half,
+        .async_in ({ring_rst_n, held_fall, held_rise, gray_half, gray, phase}),
+        .sampled  ({ring_ready, sampled_held_fall, sampled_held_rise, sampled_gray_half,
                     sampled_gray, sampled_phase})
     );
 
@@ -92,6 +93,7 @@ module channel_logic #(
     first_difference u_difference (
         .clk        (clk),
         .rst_n      (clk_rst_n),
+        .ring_ready (ring_ready),
         .total      (total),
         .code       (code),
         .code_valid (code_valid)

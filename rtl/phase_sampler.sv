@@ -5,7 +5,7 @@
 `timescale 1ns / 1ps
 
 module phase_sampler #(
-    parameter int WIDTH = 28
+    parameter int WIDTH = 29
 ) (
     input  logic             clk,
     input  logic             rst_n,

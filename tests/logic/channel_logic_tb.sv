@@ -7,7 +7,7 @@
 module channel_logic_tb;
 
     localparam real CLK_PERIOD = 40.0;
-    localparam int  SETTLE     = 4;     // clocks after rst_n with code_valid low
+    localparam int  SETTLE     = 6;     // clocks after rst_n with code_valid low
     localparam int  CHECKED    = 8;     // valid codes checked in each trial
     localparam int  OFFSETS    = 32;    // sample positions swept over a period
 
@@ -24,6 +24,7 @@ module channel_logic_tb;
     logic [9:0] code  [3];
     logic       valid [3];
 
+    int late_codes      = 0;
     int failures        = 0;
     int unknown_outputs = 0;
     int checked_codes   = 0;
@@ -124,6 +125,87 @@ module channel_logic_tb;
         disable fork;
     endtask
 
+    // ------------------------------------------------------------------------
+    // Late and interrupted ring
+    // ------------------------------------------------------------------------
+
+    // The ring sits in its latched common-mode state (p(k) = p(k + 8), even
+    // and odd phases apart) until start, runs until stop, stands still until
+    // restart and then runs on from where it stopped. Edge i comes after i
+    // sixteenths of a period of running time.
+    task automatic late_ring(input real period, input real start, input real stop, input real restart);
+        real when;
+        phase = 16'hAAAA;
+        #(start - $realtime);
+        phase = 16'hFF00;
+        for (longint i = 0; ; i++) begin
+            when = start + i * period / 16.0;
+            if (when >= stop)
+                when = restart + (when - stop);
+            #(when - $realtime);
+            phase[int'(i % 16)]       = 1'b1;
+            phase[int'((i + 8) % 16)] = 1'b0;
+        end
+    endtask
+
+    // Each stop and start falls in the middle of a clock period, so the code
+    // of that period is a part of a full one. No such code may be valid, the
+    // flag must stay low while the ring is silent, and it must come back
+    // once the ring runs.
+    task automatic run_late_trial(input real frequency_mhz);
+        real advance = 16.0 * frequency_mhz * CLK_PERIOD / 1000.0;
+        int  low     = int'($floor(advance));
+        real release_time;
+        real start;
+        real stop;
+        real restart;
+        real finish;
+        real now;
+
+        @(negedge clk);
+        rst_n = 1'b0;
+        phase = 16'hAAAA;
+        repeat (3) @(negedge clk);
+        check_known();
+        rst_n = 1'b1;
+        release_time = $realtime;
+        start   = release_time + 500.0 + 0.45 * CLK_PERIOD;
+        stop    = start + 30.3 * CLK_PERIOD;
+        restart = stop + 15.4 * CLK_PERIOD;
+        finish  = restart + 25.0 * CLK_PERIOD;
+
+        fork
+            late_ring(1000.0 / frequency_mhz, start, stop, restart);
+            while ($realtime < finish) begin
+                @(negedge clk);
+                now = $realtime;
+                check_known();
+                for (int d = 0; d < 3; d++) begin
+                    if (valid[d] === 1'b1 && code[d] != low && code[d] != low + 1) begin
+                        failures++;
+                        $display("FAIL %s late ring %0.1f MHz at %0.1f ns: code %0d flagged valid, expected %0d or %0d",
+                                 dut_name[d], frequency_mhz, now - release_time, code[d], low, low + 1);
+                    end else if (valid[d] === 1'b1) begin
+                        late_codes++;
+                    end
+                    if (valid[d] !== 1'b0 && (now < start + 2 * CLK_PERIOD
+                                              || now > stop + 4 * CLK_PERIOD && now < restart + 2 * CLK_PERIOD)) begin
+                        failures++;
+                        $display("FAIL %s late ring %0.1f MHz at %0.1f ns: code_valid high while the ring is silent",
+                                 dut_name[d], frequency_mhz, now - release_time);
+                    end
+                    if (valid[d] !== 1'b1 && (now > start + 12 * CLK_PERIOD && now < stop
+                                              || now > restart + 8 * CLK_PERIOD)) begin
+                        failures++;
+                        $display("FAIL %s late ring %0.1f MHz at %0.1f ns: code_valid low while the ring runs",
+                                 dut_name[d], frequency_mhz, now - release_time);
+                    end
+                end
+            end
+        join_any
+        disable fork;
+    endtask
+
     task automatic check_known();
         for (int d = 0; d < 3; d++)
             if ($isunknown(valid[d]) || $isunknown(code[d])) begin
@@ -151,11 +233,14 @@ module channel_logic_tb;
                 run_trial(frequencies[i], near_edge[k] * frequencies[i] / 1000.0
                                           + (near_edge[k] < 0.0 ? 1.0 : 0.0));
         end
+        foreach (frequencies[i])
+            run_late_trial(frequencies[i]);
 
         $display("checked_codes = %0d", checked_codes);
+        $display("late_codes = %0d", late_codes);
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
-        if (failures != 0 || unknown_outputs != 0 || checked_codes == 0)
+        if (failures != 0 || unknown_outputs != 0 || checked_codes == 0 || late_codes == 0)
             $fatal(1, "channel_logic_tb failed");
         $finish;
     end

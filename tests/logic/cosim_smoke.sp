@@ -46,23 +46,23 @@ Aout   [dvalid dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0]
 
 .control
 set num_threads=1
-tran 10p 400n
+tran 10p 480n
 let code = (1*v(c0) + 2*v(c1) + 4*v(c2) + 8*v(c3) + 16*v(c4) + 32*v(c5) + 64*v(c6) + 128*v(c7) + 256*v(c8) + 512*v(c9)) / 1.2
-meas tran valid_250 find v(valid) at=250n
-meas tran valid_290 find v(valid) at=290n
-meas tran code_290  find code at=290n
-meas tran code_330  find code at=330n
+meas tran valid_330 find v(valid) at=330n
+meas tran valid_370 find v(valid) at=370n
 meas tran code_370  find code at=370n
-echo code_valid_250 = $&valid_250
-echo code_valid_290 = $&valid_290
-echo code = $&code_290
-echo code = $&code_330
+meas tran code_410  find code at=410n
+meas tran code_450  find code at=450n
+echo code_valid_330 = $&valid_330
+echo code_valid_370 = $&valid_370
 echo code = $&code_370
+echo code = $&code_410
+echo code = $&code_450
 
 * a failed measure leaves its name undefined and the product at 0
 let passed = 0
-let passed = (valid_250 lt 0.6) * (valid_290 gt 0.6) * (abs(code_290 - 256) lt 0.5)
-let passed = passed * (abs(code_330 - 256) lt 0.5) * (abs(code_370 - 256) lt 0.5)
+let passed = (valid_330 lt 0.6) * (valid_370 gt 0.6) * (abs(code_370 - 256) lt 0.5)
+let passed = passed * (abs(code_410 - 256) lt 0.5) * (abs(code_450 - 256) lt 0.5)
 if passed eq 0
   echo cosim_smoke failed
   quit 1
