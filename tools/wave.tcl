@@ -144,3 +144,35 @@ proc wave::sample {times values whens} {
     }
     return $found
 }
+
+# Highest less lowest value over [from, to], the ends interpolated
+proc wave::peak_to_peak {times values from to} {
+    if {$from < [lindex $times 0] || $to > [lindex $times end] || $to <= $from} {
+        error "window $from to $to lies outside the record"
+    }
+    set low Inf
+    set high -Inf
+    set count [llength $times]
+    set index [expr {max(1, [lsearch -sorted -real -bisect $times $from])}]
+    for {} {$index < $count} {incr index} {
+        set t0 [lindex $times $index-1]
+        set t1 [lindex $times $index]
+        set v0 [lindex $values $index-1]
+        set v1 [lindex $values $index]
+        foreach when [list $from $to] {
+            if {$when >= $t0 && $when <= $t1 && $t1 > $t0} {
+                set value [expr {$v0 + ($v1 - $v0) * ($when - $t0) / ($t1 - $t0)}]
+                set low [expr {min($low, $value)}]
+                set high [expr {max($high, $value)}]
+            }
+        }
+        if {$t1 > $to} {
+            break
+        }
+        if {$t1 >= $from} {
+            set low [expr {min($low, $v1)}]
+            set high [expr {max($high, $v1)}]
+        }
+    }
+    return [expr {$high - $low}]
+}
