@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS_V := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 TESTS   := $(BUILD)/tests/logic
 
-.PHONY: all cosim logic test tools-test logic-test signoff window clean
+.PHONY: all cosim logic test tools-test logic-test signoff window inl_baseline bias_states clean
 
 all: cosim logic
 
@@ -76,6 +76,21 @@ signoff: all
 window:
 	tclsh study/run.tcl -jobs 2 -out $(BUILD)/window -check 0.5
 	tclsh tools/window.tcl $(BUILD)/window -legs "0.25 0.5 0.75 1.0" -pick 0.5,0.75
+
+# Unlinearised baseline, every stage driven by the input, one corner at a time
+# (doc/inl_baseline.rst)
+BASELINE_CORNERS := tt ss_cold ff_hot ff_cold
+
+inl_baseline:
+	@for corner in $(BASELINE_CORNERS); do \
+	    signoff sim benches/studies.toml inl_baseline --corner $$corner --samples 0 \
+	        --out $(BUILD)/inl_baseline/$$corner || exit 1; \
+	done
+
+# Bias current with both supplies swept slowly up and down, at every corner
+# (doc/design_review.rst, RV5)
+bias_states:
+	signoff sim benches/studies.toml bias_states --samples 0 --out $(BUILD)/bias_states
 
 clean:
 	rm -rf $(BUILD)

@@ -3,10 +3,7 @@ ring frequency against the bridge input, seventeen steps
 * inl.sp -- input to frequency of the channel, seventeen steps
 * ============================================================================
 
-.include ../cells/bias.spice
-.include ../cells/buffer.spice
-.include ../cells/divider.spice
-.include ../cells/core.spice
+.include ../cells/channel.spice
 
 * supplies
 VDD   vdd    0 {vdd}
@@ -17,7 +14,7 @@ VDDA  vdda   0 {vdda}
 * ----------------------------------------------------------------------------
 
 * 0.3 VDD for the 200 ns preset, then k = 0.3 + 0.025 n for n = 0 to 16,
-* 200 ns a step with 1 ns edges
+* 200 ns a step with 1 ns edges. Node bridge is the programmed midpoint.
 Vbr   bridge 0 pwl(
 +  0     {0.300*vdd}  200n  {0.300*vdd}
 +  400n  {0.300*vdd}  401n  {0.325*vdd}  600n  {0.325*vdd}  601n  {0.350*vdd}
@@ -32,20 +29,12 @@ Vbr   bridge 0 pwl(
 Rbr   bridge mid 5k
 
 * ----------------------------------------------------------------------------
-* Channel, wired as cells/channel.spice
+* Channel and the logic's load on each phase
 * ----------------------------------------------------------------------------
 
-Xbias    vdda 0 ib_in ib_ls bias
-Xinput   mid  vin vin ib_in vdda vdd 0 buffer
-Xlevel   tap  vls vls ib_ls vdda vdd 0 buffer
-Xdivider vdd  0 tap divider
-Xcore    vin  vls p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 vdd 0 core
+Xdut  mid p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 vdda vdd 0 channel
 
-* buffer outputs to the core, 150 um of Metal2 each
-XCwin    vin  0 cparasitic c=15f
-XCwls    vls  0 cparasitic c=15f
-
-* phase loads, 25 fF of wiring and a flip-flop D input each
+* 25 fF of wiring and a flip-flop D input each
 XCw0  p0  0 cparasitic c=25f
 XCw1  p1  0 cparasitic c=25f
 XCw2  p2  0 cparasitic c=25f
@@ -83,39 +72,34 @@ XCd15 p15 0 cparasitic c=2f
 * Operating point hints
 * ----------------------------------------------------------------------------
 
-* At ss_cold no stepping method finds the operating point of the bias and
-* both buffers from ngspice's own start. The operating point is therefore
-* taken with their nodes held near the working point (from a converged
-* ss_cold run), and the ring in a latched common-mode state, one of its DC
-* solutions. Both are released at the start of the transient, and the
-* buffers settle within the preset. The latched state is unstable, and a
-* 1 mV imbalance on stage 1 stands in for noise.
-.ic v(vin)={0.3*vdd} v(vls)={0.5*vdd} v(tap)={0.5*vdd} v(ib_in)=1.76 v(ib_ls)=1.76
-.ic v(xbias.vbn)=0.955 v(xbias.vbp)=1.75 v(xbias.su)=0.005 v(xbias.ns)=0.119
-.ic v(xinput.n1)={1.14 - 0.39*0.3} v(xinput.nd)=0.873 v(xinput.tail)={1.46 + 0.8*0.3}
-.ic v(xlevel.n1)={0.86 + 0.2*0.3} v(xlevel.nd)=0.873 v(xlevel.tail)=1.86
-.nodeset v(xcore.xring.a1)=0 v(xcore.xring.b1)=0 v(xcore.xring.a2)={vdd} v(xcore.xring.b2)={vdd}
-.nodeset v(xcore.xring.a3)=0 v(xcore.xring.b3)=0 v(xcore.xring.a4)={vdd} v(xcore.xring.b4)={vdd}
-.nodeset v(xcore.xring.a5)=0 v(xcore.xring.b5)=0 v(xcore.xring.a6)={vdd} v(xcore.xring.b6)={vdd}
-.nodeset v(xcore.xring.a7)=0 v(xcore.xring.b7)=0 v(xcore.xring.a8)={vdd} v(xcore.xring.b8)={vdd}
-.ic v(xcore.xring.b1)=1m
+* Newton needs a start near the working point of the bias and both buffers
+* at ss_cold, because their weak start-up leg is a fold for gmin and source
+* stepping. These guide the solver only. The ring settles at its metastable
+* point and leaves it within a few periods.
+.nodeset v(xdut.vin)={0.3*vdd} v(xdut.vls)={0.5*vdd} v(xdut.tap)={0.5*vdd} v(xdut.ib_in)=1.76 v(xdut.ib_ls)=1.76
+.nodeset v(xdut.xbias.vbn)=0.955 v(xdut.xbias.vbp)=1.75 v(xdut.xbias.su)=0.005 v(xdut.xbias.ns)=0.119
+.nodeset v(xdut.xinput.n1)={1.14 - 0.39*0.3} v(xdut.xinput.nd)=0.873 v(xdut.xinput.tail)={1.46 + 0.8*0.3}
+.nodeset v(xdut.xlevel.n1)={0.86 + 0.2*0.3} v(xdut.xlevel.nd)=0.873 v(xdut.xlevel.tail)=1.86
 
 * ----------------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------------
 
-* Trapezoidal steps at a relative tolerance of 3e-4 take 12 CPU minutes at
-* tt against 28 for gear at 1e-4. The ring then runs 0.35% slow at every
-* step alike, which moves the INL by under 0.05% of span. Gear at 1e-3 is
-* faster but its error changes with frequency and moves the INL by 0.4%.
-.options method=trap reltol=3e-4
+* Trapezoidal steps at a relative tolerance of 1e-3 run the ring slow by
+* about the same fraction at every step, which the best-fit line takes up.
+.options method=trap reltol=1e-3
 
 .control
-save v(p0) v(vin)
+save p0 bridge xdut.vin xdut.vls xdut.xcore.ctl8 xdut.xcore.ctl7 xdut.xcore.vleg
 tran 50p 3.6u
+let vin  = v(xdut.vin)
+let vls  = v(xdut.vls)
+let ctl8 = v(xdut.xcore.ctl8)
+let ctl7 = v(xdut.xcore.ctl7)
+let vleg = v(xdut.xcore.vleg)
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt v(p0) v(vin)
+wrdata wave.txt p0 bridge vin vls ctl8 ctl7 vleg
 .endc
 
 .end

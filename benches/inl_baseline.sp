@@ -17,7 +17,7 @@ VDDA  vdda   0 {vdda}
 * ----------------------------------------------------------------------------
 
 * 0.3 VDD for the 200 ns preset, then k = 0.3 + 0.025 n for n = 0 to 16,
-* 200 ns a step with 1 ns edges
+* 200 ns a step with 1 ns edges. Node bridge is the programmed midpoint.
 Vbr   bridge 0 pwl(
 +  0     {0.300*vdd}  200n  {0.300*vdd}
 +  400n  {0.300*vdd}  401n  {0.325*vdd}  600n  {0.325*vdd}  601n  {0.350*vdd}
@@ -87,37 +87,27 @@ XCd15 p15 0 cparasitic c=2f
 * Operating point hints
 * ----------------------------------------------------------------------------
 
-* At ss_cold no stepping method finds the operating point of the bias and
-* both buffers from ngspice's own start. The operating point is therefore
-* taken with their nodes held near the working point (from a converged
-* ss_cold run), and the ring in a latched common-mode state, one of its DC
-* solutions. Both are released at the start of the transient, and the
-* buffers settle within the preset. The latched state is unstable, and a
-* 1 mV imbalance on stage 1 stands in for noise.
-.ic v(vin)={0.3*vdd} v(vls)={0.5*vdd} v(tap)={0.5*vdd} v(ib_in)=1.76 v(ib_ls)=1.76
-.ic v(xbias.vbn)=0.955 v(xbias.vbp)=1.75 v(xbias.su)=0.005 v(xbias.ns)=0.119
-.ic v(xinput.n1)={1.14 - 0.39*0.3} v(xinput.nd)=0.873 v(xinput.tail)={1.46 + 0.8*0.3}
-.ic v(xlevel.n1)={0.86 + 0.2*0.3} v(xlevel.nd)=0.873 v(xlevel.tail)=1.86
-.nodeset v(xring.a1)=0 v(xring.b1)=0 v(xring.a2)={vdd} v(xring.b2)={vdd}
-.nodeset v(xring.a3)=0 v(xring.b3)=0 v(xring.a4)={vdd} v(xring.b4)={vdd}
-.nodeset v(xring.a5)=0 v(xring.b5)=0 v(xring.a6)={vdd} v(xring.b6)={vdd}
-.nodeset v(xring.a7)=0 v(xring.b7)=0 v(xring.a8)={vdd} v(xring.b8)={vdd}
-.ic v(xring.b1)=1m
+* As in inl.sp, these guide Newton only, and the ring leaves its metastable
+* point by itself.
+.nodeset v(vin)={0.3*vdd} v(vls)={0.5*vdd} v(tap)={0.5*vdd} v(ib_in)=1.76 v(ib_ls)=1.76
+.nodeset v(xbias.vbn)=0.955 v(xbias.vbp)=1.75 v(xbias.su)=0.005 v(xbias.ns)=0.119
+.nodeset v(xinput.n1)={1.14 - 0.39*0.3} v(xinput.nd)=0.873 v(xinput.tail)={1.46 + 0.8*0.3}
+.nodeset v(xlevel.n1)={0.86 + 0.2*0.3} v(xlevel.nd)=0.873 v(xlevel.tail)=1.86
 
 * ----------------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------------
 
-* Trapezoidal steps at a relative tolerance of 3e-4, as in inl.sp, take 9
-* CPU minutes at tt.
-.options method=trap reltol=3e-4
+* Trapezoidal steps at a relative tolerance of 1e-3 run the ring slow by
+* about the same fraction at every step, which the best-fit line takes up.
+.options method=trap reltol=1e-3
 
 .control
-save v(p0) v(vin)
+save p0 bridge vin vls
 tran 50p 3.6u
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt v(p0) v(vin)
+wrdata wave.txt p0 bridge vin vls
 .endc
 
 .end

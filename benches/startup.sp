@@ -62,8 +62,9 @@ Cp15 p15 0 27f
 
 * Common mode latched: both outputs of a stage equal, alternating from stage
 * to stage. Stage 1 carries a 1 mV imbalance in place of noise, and nothing
-* else breaks the symmetry. In the ramp run (held=0) every node starts at 0.
-.ic v(xcore.xring.a1)={held * 0}          v(xcore.xring.b1)={held * 0 + 1m}
+* else breaks the symmetry. In the ramp run (held=0) every node starts at 0
+* with the supplies.
+.ic v(xcore.xring.a1)={held * 0}          v(xcore.xring.b1)={held * 1m}
 .ic v(xcore.xring.a2)={held * vdd}        v(xcore.xring.b2)={held * vdd}
 .ic v(xcore.xring.a3)={held * 0}          v(xcore.xring.b3)={held * 0}
 .ic v(xcore.xring.a4)={held * vdd}        v(xcore.xring.b4)={held * vdd}
@@ -76,23 +77,24 @@ Cp15 p15 0 27f
 * Operating point hints
 * ----------------------------------------------------------------------------
 
-* At ss_cold no stepping method finds the operating point of the bias and
-* both buffers at full supply from ngspice's own start. In the latched runs
-* their nodes are therefore held near the working point (from a converged
-* ss_cold run) for the operating point, and released with the ring. In the
-* ramp run (held=0) every value is 0, as the supplies are.
+* In the latched runs Newton needs a start near the working point of the
+* bias and both buffers at ss_cold, because their weak start-up leg is a
+* fold for gmin and source stepping. These guide the solver only. In the ramp
+* run (held=0) they are 0, as the supplies are.
 .param k={(1 + x) / 2}
-.ic v(vin)={held*k*vdd} v(vls)={held*0.5*vdd} v(tap)={held*0.5*vdd} v(ib_in)={held*1.76} v(ib_ls)={held*1.76}
-.ic v(xbias.vbn)={held*0.955} v(xbias.vbp)={held*1.75} v(xbias.su)={held*0.005} v(xbias.ns)={held*0.119}
-.ic v(xinput.n1)={held*(1.14 - 0.39*k)} v(xinput.nd)={held*0.873} v(xinput.tail)={held*(1.46 + 0.8*k)}
-.ic v(xlevel.n1)={held*(0.86 + 0.2*k)} v(xlevel.nd)={held*0.873} v(xlevel.tail)={held*1.86}
+.nodeset v(vin)={held*k*vdd} v(vls)={held*0.5*vdd} v(tap)={held*0.5*vdd} v(ib_in)={held*1.76} v(ib_ls)={held*1.76}
+.nodeset v(xbias.vbn)={held*0.955} v(xbias.vbp)={held*1.75} v(xbias.su)={held*0.005} v(xbias.ns)={held*0.119}
+.nodeset v(xinput.n1)={held*(1.14 - 0.39*k)} v(xinput.nd)={held*0.873} v(xinput.tail)={held*(1.46 + 0.8*k)}
+.nodeset v(xlevel.n1)={held*(0.86 + 0.2*k)} v(xlevel.nd)={held*0.873} v(xlevel.tail)={held*1.86}
 
 * ----------------------------------------------------------------------------
 * Runs
 * ----------------------------------------------------------------------------
 
-* Trapezoidal steps at reltol 1e-3. The ramp run only asks whether the ring
-* runs, so its steps may be coarse; the latched runs use 20 ps.
+* Trapezoidal steps at reltol 1e-3, with steps of at most 1 ns in the ramp
+* run and 100 ps in the latched runs, where the step control sets them anyway
+* once the ring runs. A latched run of 0.6 us can show a start anywhere
+* within the 0.5 us that the row allows.
 .option method=trap reltol=1e-3
 
 .control
@@ -101,18 +103,18 @@ set wr_singlescale
 set wr_vecnames
 
 * supplies ramp together, input at the bottom of the range
-tran 0.2n 11u
+tran 1n 11u
 wrdata ramp.txt v(p0) v(vdd) v(vin) v(vls) i(vmin) i(vmls)
 
 * latched common mode at full supply, input at each end
 alterparam held=1
 reset
-tran 20p 1u
+tran 100p 0.6u
 wrdata latched_low.txt v(p0)
 
 alterparam x=0.4
 reset
-tran 20p 1u
+tran 100p 0.6u
 wrdata latched_high.txt v(p0)
 .endc
 .end
