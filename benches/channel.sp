@@ -43,27 +43,20 @@ Cp15 p15 0 27f
 * Operating point hints
 * ----------------------------------------------------------------------------
 
-* At ss_cold no stepping method finds the operating point of the bias and
-* both buffers from ngspice's own start. The operating point is therefore
-* taken with their nodes held near the working point (from a converged
-* ss_cold run), and the ring in a latched common-mode state, one of its DC
-* solutions. Both are released at the start of the transient, and the
-* buffers settle within the preset. The latched state is unstable, and a
-* 1 mV imbalance on stage 1 stands in for noise.
-.ic v(xdut.vin)={0.3*vdd} v(xdut.vls)={0.5*vdd} v(xdut.tap)={0.5*vdd} v(xdut.ib_in)=1.76 v(xdut.ib_ls)=1.76
-.ic v(xdut.xbias.vbn)=0.955 v(xdut.xbias.vbp)=1.75 v(xdut.xbias.su)=0.005 v(xdut.xbias.ns)=0.119
-.ic v(xdut.xinput.n1)={1.14 - 0.39*0.3} v(xdut.xinput.nd)=0.873 v(xdut.xinput.tail)={1.46 + 0.8*0.3}
-.ic v(xdut.xlevel.n1)={0.86 + 0.2*0.3} v(xdut.xlevel.nd)=0.873 v(xdut.xlevel.tail)=1.86
-.nodeset v(xdut.xcore.xring.a1)=0 v(xdut.xcore.xring.b1)=0 v(xdut.xcore.xring.a2)={vdd} v(xdut.xcore.xring.b2)={vdd}
-.nodeset v(xdut.xcore.xring.a3)=0 v(xdut.xcore.xring.b3)=0 v(xdut.xcore.xring.a4)={vdd} v(xdut.xcore.xring.b4)={vdd}
-.nodeset v(xdut.xcore.xring.a5)=0 v(xdut.xcore.xring.b5)=0 v(xdut.xcore.xring.a6)={vdd} v(xdut.xcore.xring.b6)={vdd}
-.nodeset v(xdut.xcore.xring.a7)=0 v(xdut.xcore.xring.b7)=0 v(xdut.xcore.xring.a8)={vdd} v(xdut.xcore.xring.b8)={vdd}
+* Newton needs a start near the working point of the bias and both buffers
+* at ss_cold, because their weak start-up leg is a fold for gmin and source
+* stepping. These guide the solver only. The ring settles at its metastable
+* point and leaves it within a few periods.
+.nodeset v(xdut.vin)={0.3*vdd} v(xdut.vls)={0.5*vdd} v(xdut.tap)={0.5*vdd} v(xdut.ib_in)=1.76 v(xdut.ib_ls)=1.76
+.nodeset v(xdut.xbias.vbn)=0.955 v(xdut.xbias.vbp)=1.75 v(xdut.xbias.su)=0.005 v(xdut.xbias.ns)=0.119
+.nodeset v(xdut.xinput.n1)={1.14 - 0.39*0.3} v(xdut.xinput.nd)=0.873 v(xdut.xinput.tail)={1.46 + 0.8*0.3}
+.nodeset v(xdut.xlevel.n1)={0.86 + 0.2*0.3} v(xdut.xlevel.nd)=0.873 v(xdut.xlevel.tail)=1.86
 
-.ic v(xdut.xcore.xring.b1)=1m
-
-* Trapezoidal steps at reltol 1e-3 give the ring period within 0.1% of gear
-* at 1e-4 in a quarter of the time.
-.option method=trap reltol=1e-3
+* The co-simulation bridges alone triple the time points of this deck, so it
+* runs at reltol 5e-3. The row counts whole codes, and the smallest rise
+* between group averages moves by 0.125 counts against reltol 2e-3 at
+* ff_cold, in 60% of the time.
+.option method=trap reltol=5e-3
 
 * 25 MHz clock and reset, 0.5 ns edges through 100 Ohm
 Vclk  clks 0 pulse(0 {vdd} 0 0.5n 0.5n 19.5n 40n)
@@ -86,7 +79,7 @@ Aout  [dvalid dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0]
 .model logic d_cosim simulation="$ROOT/build/cosim/cosim_top.so"
 
 .control
-save clk code_valid code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 p0 mid xdut.vin xdut.vls
+save clk code_valid code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
 tran 100p 4.5u
 set wr_singlescale
 set wr_vecnames

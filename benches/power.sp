@@ -40,23 +40,14 @@ Cp15 p15 0 27f
 * Operating point hints
 * ----------------------------------------------------------------------------
 
-* At ss_cold no stepping method finds the operating point of the bias and
-* both buffers from ngspice's own start. The operating point is therefore
-* taken with their nodes held near the working point (from a converged
-* ss_cold run), and the ring in a latched common-mode state, one of its DC
-* solutions. Both are released at the start of the transient, and the
-* buffers settle within the preset. The latched state is unstable, and a
-* 1 mV imbalance on stage 1 stands in for noise.
-.ic v(xdut.vin)={0.5*vdd} v(xdut.vls)={0.5*vdd} v(xdut.tap)={0.5*vdd} v(xdut.ib_in)=1.76 v(xdut.ib_ls)=1.76
-.ic v(xdut.xbias.vbn)=0.955 v(xdut.xbias.vbp)=1.75 v(xdut.xbias.su)=0.005 v(xdut.xbias.ns)=0.119
-.ic v(xdut.xinput.n1)={1.14 - 0.39*0.5} v(xdut.xinput.nd)=0.873 v(xdut.xinput.tail)={1.46 + 0.8*0.5}
-.ic v(xdut.xlevel.n1)={0.86 + 0.2*0.5} v(xdut.xlevel.nd)=0.873 v(xdut.xlevel.tail)=1.86
-.nodeset v(xdut.xcore.xring.a1)=0 v(xdut.xcore.xring.b1)=0 v(xdut.xcore.xring.a2)={vdd} v(xdut.xcore.xring.b2)={vdd}
-.nodeset v(xdut.xcore.xring.a3)=0 v(xdut.xcore.xring.b3)=0 v(xdut.xcore.xring.a4)={vdd} v(xdut.xcore.xring.b4)={vdd}
-.nodeset v(xdut.xcore.xring.a5)=0 v(xdut.xcore.xring.b5)=0 v(xdut.xcore.xring.a6)={vdd} v(xdut.xcore.xring.b6)={vdd}
-.nodeset v(xdut.xcore.xring.a7)=0 v(xdut.xcore.xring.b7)=0 v(xdut.xcore.xring.a8)={vdd} v(xdut.xcore.xring.b8)={vdd}
-
-.ic v(xdut.xcore.xring.b1)=1m
+* Newton needs a start near the working point of the bias and both buffers
+* at ss_cold, because their weak start-up leg is a fold for gmin and source
+* stepping. These guide the solver only. The ring settles at its metastable
+* point and leaves it within a few periods.
+.nodeset v(xdut.vin)={0.5*vdd} v(xdut.vls)={0.5*vdd} v(xdut.tap)={0.5*vdd} v(xdut.ib_in)=1.76 v(xdut.ib_ls)=1.76
+.nodeset v(xdut.xbias.vbn)=0.955 v(xdut.xbias.vbp)=1.75 v(xdut.xbias.su)=0.005 v(xdut.xbias.ns)=0.119
+.nodeset v(xdut.xinput.n1)={1.14 - 0.39*0.5} v(xdut.xinput.nd)=0.873 v(xdut.xinput.tail)={1.46 + 0.8*0.5}
+.nodeset v(xdut.xlevel.n1)={0.86 + 0.2*0.5} v(xdut.xlevel.nd)=0.873 v(xdut.xlevel.tail)=1.86
 
 .option method=trap reltol=1e-3
 

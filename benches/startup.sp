@@ -91,11 +91,12 @@ Cp15 p15 0 27f
 * Runs
 * ----------------------------------------------------------------------------
 
-* Trapezoidal steps at reltol 1e-3, with steps of at most 1 ns in the ramp
+* Trapezoidal steps at reltol 2e-3, with steps of at most 1 ns in the ramp
 * run and 100 ps in the latched runs, where the step control sets them anyway
-* once the ring runs. A latched run of 0.6 us can show a start anywhere
-* within the 0.5 us that the row allows.
-.option method=trap reltol=1e-3
+* once the ring runs. These runs only ask when the ring runs and the bias
+* settles, which moves by under 0.01 ns against reltol 1e-3. A latched run
+* of 0.6 us can show a start anywhere within the 0.5 us that the row allows.
+.option method=trap reltol=2e-3
 
 .control
 save p0 vdd vin vls i(vmin) i(vmls)
@@ -103,7 +104,7 @@ set wr_singlescale
 set wr_vecnames
 
 * supplies ramp together, input at the bottom of the range
-tran 1n 11u
+tran 1n 10.6u
 wrdata ramp.txt v(p0) v(vdd) v(vin) v(vls) i(vmin) i(vmls)
 
 * latched common mode at full supply, input at each end

@@ -11,8 +11,10 @@ orgringbridge design review record
 
 The plan of the channel was read against the specification before any design
 work, by readers who had no part in it. Each fault below was shown with a
-worked case. A second reading of the plan added cases R2.1 to R2.5. The table
-gives each failing case, its severity, the fix taken and the test or run that
+worked case. A second reading of the plan added cases R2.1 to R2.5. The first
+cut of the whole channel was then read as a design review (RV1 to RV6), and
+the plan as changed after it was read again (AR1 to AR5). Each table gives
+the failing case, its severity, the fix taken and the test or run that
 covers it, and says whether that test exists in the project yet.
 
 2. Findings
@@ -106,15 +108,19 @@ The findings and their status are listed in the following table.
      - Gray state captured again on p8. Fine phases 0 to 7 take that copy
        plus one, the others the direct state, before the ripple copy is
        picked
-     - Logic test ``tests/logic`` (exists), with a sample 0.1 ns after a p0
-       edge and delays on the prescaler
+     - Logic test ``tests/logic`` (exists). Its samples fall 10, 50 and 90 ps
+       after a p0 edge and 50 ps before one, with the prescaler's Liberty
+       delays of 0.13 and 0.28 ns. With the p8 copy taken out, the test
+       fails 160 codes in the delayed copies and none in the ideal one
    * - R2.2
      - Start-up could pass on a kick that only the testbench gives, while
        the latched common-mode state is stable at some corner.
      - Blocks ``ring_start`` on silicon
      - No kick. The latched state must be unstable at every corner and at
        both input ends, and the bench adds only a 1 mV imbalance
-     - ``startup`` (exists)
+     - ``startup`` (exists). Its latched runs at both input ends start on the
+       1 mV imbalance alone, within 5 ns at every corner, and its ramp run
+       starts every node at zero with the supplies
    * - R2.3
      - With V_LS low, the halving weights cannot give both a frequency ratio
        of 2 and a linear frequency, so a search of the window alone picks a
@@ -139,5 +145,204 @@ The findings and their status are listed in the following table.
      - Blocks ``buffer_pm``
      - ``loop`` runs each buffer at 0.3, 0.5 and 0.7 VDD and every value is
        judged
-     - ``loop`` (exists); the lowest margin is 60.8 degrees, in the level
-       buffer at ff_hot and 0.3 VDD
+     - ``loop`` (exists), with the core's decoupling in place. The lowest
+       margin is 71.5 degrees, in the level buffer at ff_hot and 0.3 VDD
+
+3. Review of the first cut
+==========================
+
+The first cut of the whole channel was read as a design review, with a whole
+CI run on a clean clone. Its findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV1
+     - ``inl`` fitted the frequency against the buffered vin. A buffer that
+       clips at 0.66 VDD gives the last two steps the same input and the
+       same frequency, so the INL does not move although the last point is
+       10% of span off the line against the bridge.
+     - A broken buffer could not fail ``inl``
+     - The frequency is fitted against the programmed bridge midpoint (node
+       ``bridge``, the source behind the bridge resistance). The worst
+       distance of vin from it is printed as ``buffer_error_mv``
+     - tcltest ``inl-1.5`` (exists): a buffer clipping at 0.66 VDD gives
+       7.42% INL against the bridge and 0% against vin; ``inl-3.6`` fails a
+       record without the bridge column
+   * - RV2
+     - Above the buffers' unity-gain frequency the core's inputs see about
+       5 kOhm, so each ring edge kicks vin and vls, and the INL moved from
+       1.36% to 2.14% when only the drivers of the core changed.
+     - Degrades the INL margin
+     - Decoupling inside the core (see AR1 to AR3). The ``inl`` bench prints
+       the worst peak-to-peak ripple within a step on every node that feeds
+       the ring, and ``loop`` runs at 0.3, 0.5 and 0.7 VDD at every corner
+       with the decoupling in place
+     - ``inl`` (exists): ``ripple_vin_mv``, ``ripple_vls_mv``,
+       ``ripple_ctl8_mv``, ``ripple_ctl7_mv``, ``ripple_vleg_mv``; ``loop``
+       (exists)
+   * - RV3
+     - ``code_valid`` rose two clocks after reset whether the ring ran or
+       not, so a ring that starts late gives code 0 flagged valid, then a
+       wrong code across the ring-side reset release.
+     - Invalid data marked valid
+     - ``code_valid`` waits for the ring-side reset seen through the
+       synchronisers and two clocks more, and a code is valid only when the
+       total moved in its own period and in the periods before and after it
+     - Logic test ``tests/logic`` (exists): the ring starts 0.5 us after
+       reset and stops for 15 clocks, at 100 to 800 MHz, in the RTL and the
+       gate-level netlist. The first cut fails it with code 0 flagged valid
+   * - RV4
+     - The ss_cold INL and f_min on the pending list came from a deck with
+       ideal buffers.
+     - Wrong figures on the list
+     - Every figure is taken from the project's own decks
+     - Pending list, read at each review
+   * - RV5
+     - The operating point of the bias and both buffers does not converge
+       at ss_cold from ngspice's own start, and the benches held their nodes
+       for it. A bias with a second DC state would look the same.
+     - Possible start-up fault hidden by the benches
+     - Cause: the start-up leg of the bias pulls up with about 0.4 uA, which
+       the conductances of gmin stepping overwhelm, and source stepping
+       passes through the bias's second state below about 1.35 V of VDDA.
+       With both supplies swept slowly up and down at ss_cold, the bias
+       starts at 1.35 V and stops at 1.00 V, and above that the two sweeps
+       agree within 0.11%. So there is one DC state from 3.0 to 3.6 V and the
+       circuit is kept. The benches now give Newton only ``.nodeset`` guides,
+       and the ring finds its own state
+     - ``make bias_states`` (exists, every corner); the ramp run of
+       ``startup`` from all nodes at zero at every corner (exists)
+   * - RV6
+     - The span row needs a frequency ratio and a corner spread that no
+       design of this architecture reaches with binary weights.
+     - Blocks ``f_span``
+     - Span recorded out of reach with three attempts. The design point
+       moves to INL first, with the top ladder weight free
+     - Window study with the top weight as a variable (in progress in
+       ``doc/window_study.rst``); ``f_span`` stays pending with its best
+       figure
+
+4. Review of the changed plan
+=============================
+
+The plan as changed after the first cut was read again against the
+specification and the first cut's tables. Its findings are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - AR1
+     - A series R and C at the core's inputs with its corner at three times
+       the crossover still loads the buffer, and the level buffer's margin
+       at ff_hot and 0.3 VDD falls to 47 to 56 degrees.
+     - Blocks ``buffer_pm``
+     - No capacitor on a buffer output inside its loop
+     - ``loop`` at 0.3, 0.5 and 0.7 VDD at every corner with the decoupling
+       in place (exists); lowest margin 71.5 degrees
+   * - AR2
+     - A series resistor on vls that carries the ladder current puts a
+       common weight of about 0.075 on every stage, and the INL rises to 1.4
+       to 2.8%.
+     - Blocks ``inl``
+     - The ladder's shunts return straight to the buffered vls; only the
+       leg gates, which carry no DC, sit behind a resistor and a cmim
+     - ``inl`` at every corner (exists)
+   * - AR3
+     - With a top weight of one half, ctl8 is a ladder node of about
+       10 kOhm, and its kicks are neither held nor seen by an RC on vin.
+     - Degrades the INL margin; measurement hazard
+     - cmim on the upper ladder nodes behind the series units
+     - ``inl`` prints the ripple on ctl8, ctl7 and vleg (exists)
+   * - AR4
+     - A model built from one cell's delay table is 17% of span off at the
+       bottom of the range at tt.
+     - Blocks ``model_agreement``
+     - Each stage's delay in place from the extracted core's phase spacings
+       at eight inputs a corner
+     - ``model`` at every corner (not built yet, pending)
+   * - AR5
+     - The first cut's INL runs alone take 185 of the 240 CPU minutes that
+       30 minutes on 8 cores give.
+     - A time-out fails its row; CI over its aim
+     - The baseline is a make target (``make inl_baseline``,
+       ``doc/inl_baseline.rst``), each bench's time-out is about 1.5 times
+       its longest measured run, and the decks run faster without dropping
+       a step (section 5)
+     - ``.ci/run`` prints each configuration's summed run time from
+       signoff's records
+
+
+5. Run times
+============
+
+The runs of one CI pass must add up to at most 180 CPU minutes, so that CI
+still ends within its limit on two cores, and no run may take more than 20
+minutes. The following table gives each bench's CPU time a run, measured
+with ``signoff sim signoff/orgringbridge.toml BENCH --corner C --samples 0``
+on the schematic core of commit 31c6375, one run a core. ``inl`` runs eleven
+times at tt (the corner and ten mismatch samples) and once at each other
+corner.
+
+=========  ======  =========  ========  ========  ========  ===========
+Bench      Runs    tt (s)     ss_cold   ff_hot    ff_cold   Sum (min)
+=========  ======  =========  ========  ========  ========  ===========
+inl        14      303        260       300       410       71.7
+channel    4       408        198       538       697       30.7
+startup    4       235        143       305       445       18.8
+loop       4       3          4         4         6         0.3
+power      1       38                                       0.6
+=========  ======  =========  ========  ========  ========  ===========
+
+The runs add up to about 122 minutes, against 238 in the first cut's CI run,
+and the longest is ``channel`` at ff_cold with 11.6 minutes. The planted
+fault reruns ``loop`` at every corner, which adds well under a minute. The
+speed-ups and the tighter runs that they were checked against are listed in
+the following table, for the same deck at the same corner.
+
+=========  ================================  ================================
+Bench      Change                            Against the tighter run
+=========  ================================  ================================
+inl        trapezoidal steps at reltol       gear at 1e-4 (20 and 34 min): INL
+           1e-3 in place of 3e-4, 1.8 times  +0.04% of span at tt and +0.21%
+           faster                            at ff_cold, f_min and f_max
+                                             -0.3% at tt and -1.0% and -0.5%
+                                             at ff_cold
+startup    steps of at most 1 ns (ramp run)  the first cut's 0.2 ns, 20 ps,
+           and 100 ps (latched runs) in      1 us and reltol 1e-3 at tt
+           place of 0.2 ns and 20 ps,        (11.2 min): ring start 2.76
+           latched runs of 0.6 us in place   against 2.70 ns, bias start 0
+           of 1 us, ramp run to 10.6 us,     in both; reltol 1e-3 at ff_cold
+           reltol 2e-3; 2.8 times faster     (10.8 min): 1.956 against
+           at tt                             1.958 ns
+channel    reltol 5e-3 in place of 1e-3,     reltol 1e-3 at tt (15.4 min):
+           fewer saved nodes; 2.3 times      smallest rise 2.125 counts in
+           faster at tt                      both; reltol 2e-3 at ff_cold
+                                             (19.3 min): 4.125 against 4.25
+=========  ================================  ================================
+
+The INL of this ring rests on frequency differences of about a fifth of its
+mean, so a frequency error that changes by 0.05% along the range moves the
+INL by about 0.2% of span. Trapezoidal steps at 3e-4 and 5e-4 moved it by
+-0.17% and -0.45% at ff_cold against gear at 1e-4, no better than 1e-3. At
+ff_cold the change is more than a tenth of the margin to the 1.0% limit, so
+the INL figures of CI carry about 0.2% of span of numerical error until the
+span grows, and a corner whose INL comes within 0.3% of a limit is to be
+confirmed with gear at 1e-4 outside CI.
+
+signoff starts a configuration's runs in the order of its rows, which the
+locked limits file sets, and has no key for another order. The ``inl`` rows
+come first, so its fourteen runs start first.
