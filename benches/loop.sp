@@ -62,6 +62,11 @@ Iprobe_vls  0      vls 0 ac 0
 .nodeset v(xcore.xring.a3)=0 v(xcore.xring.b3)=0 v(xcore.xring.a4)={vdd} v(xcore.xring.b4)={vdd}
 .nodeset v(xcore.xring.a5)=0 v(xcore.xring.b5)=0 v(xcore.xring.a6)={vdd} v(xcore.xring.b6)={vdd}
 .nodeset v(xcore.xring.a7)=0 v(xcore.xring.b7)=0 v(xcore.xring.a8)={vdd} v(xcore.xring.b8)={vdd}
+* KLU in place of the default solver, because gmin stepping with Sparse
+* meets singular matrices at ff_cold and 0.7 VDD once the Miller capacitor
+* is missing, and the transient fallback never settles with the ring in it.
+.options klu
+
 .control
 set width=200
 
