@@ -210,9 +210,10 @@ CI run on a clean clone. Its findings are listed in the following table.
        for it. A bias with a second DC state would look the same.
      - Possible start-up fault hidden by the benches
      - Cause: the start-up leg of the bias pulls up with about 0.4 uA, which
-       the conductances of gmin stepping overwhelm (with a 0.5/40 um pull-up in
-       place of 0.5/100 um, the bias and input buffer alone converge), and source stepping passes through
-       the bias's second state below about 1.35 V of VDDA.
+       the conductances of gmin stepping overwhelm (with a 0.5/40 um
+       pull-up in place of 0.5/100 um, the bias and input buffer alone
+       converge), and source stepping passes through the bias's second
+       state below about 1.35 V of VDDA.
        With both supplies swept slowly up and down at ss_cold, the bias
        starts at 1.35 V and stops at 1.00 V, and above that the two sweeps
        agree within 0.11%. So there is one DC state from 3.0 to 3.6 V and the
