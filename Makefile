@@ -71,11 +71,20 @@ signoff: all
 # Design studies (not gates)
 # ----------------------------------------------------------------------------
 
-# One delay cell against its control at every corner and crossing, then the
-# window and INL of each V_LS and leg candidate (doc/window_study.rst)
+# Stepped runs of the whole core for each candidate (level select, leg
+# ratio, top weight) at the four corners, then the chosen one at the
+# crossings, and the table of doc/window_study.rst
+JOBS        ?= 2
+WINDOW_GRID := 0.5,0.75,0.5 0.525,0.625,0.5 0.55,0.5,0.5 0.55,0.625,0.5 \
+               0.575,0.5,0.5 0.6,0.375,0.5 0.6,0.5,0.5
+WINDOW_PICK := 0.55,0.5,0.5
+CROSSINGS   := ss_hot_lv ff_cold_lv ff_hot_lv ss_cold_hv ss_hot_hv ss_cold_bcs ff_cold_wcs
+
 window:
-	tclsh study/run.tcl -jobs 2 -out $(BUILD)/window -check 0.5
-	tclsh tools/window.tcl $(BUILD)/window -legs "0.25 0.5 0.75 1.0" -pick 0.5,0.75
+	tclsh study/run.tcl -jobs $(JOBS) -out $(BUILD)/window \
+	    $(addprefix -core ,$(WINDOW_GRID)) tt ss_cold ff_hot ff_cold
+	tclsh study/run.tcl -jobs $(JOBS) -out $(BUILD)/window -core $(WINDOW_PICK) $(CROSSINGS)
+	tclsh tools/window.tcl $(BUILD)/window -pick $(WINDOW_PICK)
 
 clean:
 	rm -rf $(BUILD)

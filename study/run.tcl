@@ -1,14 +1,15 @@
 # ============================================================================
-# run.tcl -- cell sweeps of the window study, then the window table
+# run.tcl -- stepped core runs of window study candidates
 # ============================================================================
 #
-# Usage: tclsh study/run.tcl ?-jobs n? ?-out dir? ?-check ratio? ?condition ...?
+# Usage: tclsh study/run.tcl ?-jobs n? ?-out dir? ?-cells dir?
+#                            -core q,r,w ?-core q,r,w ...? ?condition ...?
 #
-# Each condition gets its own folder under the output directory, with a
-# header of models and conditions, a .spiceinit that puts cells/ on the
-# source path, and the two decks of study/. At most n ngspice runs go at once.
-# -check runs the ring once more at tt and ss_cold with the leg gate at the
-# given fraction of VDD, to compare with what the table predicts for it.
+# Each candidate (level select q as a fraction of VDD, leg ratio r to the
+# main starving device, top ladder weight w) runs study/core_steps.sp once at
+# each condition, in a folder of its own under the output directory. The
+# folder holds the models and conditions, the candidate's ladder and delay
+# cell, and a .spiceinit that puts -cells and then cells/ on the source path.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
@@ -16,25 +17,23 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 # Conditions: process, VDD, VDDA, temperature, passives
 # ----------------------------------------------------------------------------
 
-# The four corners, each process at 27 C and 1.2 V where a tap would be set,
-# the crossings of the operating range and those of a trimmed part
+# The four corners, then the crossings of the operating range
 set conditions {
     tt          {tt 1.20 3.3  27 typ}
     ss_cold     {ss 1.08 3.0 -40 wcs}
     ff_hot      {ff 1.32 3.6 125 bcs}
     ff_cold     {ff 1.32 3.6 -40 bcs}
-    ss_27       {ss 1.20 3.3  27 wcs}
-    ff_27       {ff 1.20 3.3  27 bcs}
     ss_hot_lv   {ss 1.08 3.0 125 wcs}
     ff_cold_lv  {ff 1.08 3.0 -40 bcs}
-    ss_hot_hv   {ss 1.32 3.6 125 wcs}
-    ss_cold_hv  {ss 1.32 3.6 -40 wcs}
     ff_hot_lv   {ff 1.08 3.0 125 bcs}
+    ss_cold_hv  {ss 1.32 3.6 -40 wcs}
+    ss_hot_hv   {ss 1.32 3.6 125 wcs}
+    ss_cold_bcs {ss 1.08 3.0 -40 bcs}
+    ff_cold_wcs {ff 1.32 3.6 -40 wcs}
 }
 
 proc header {process vdd vdda temp passives} {
     set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
-    set dio [dict get {tt tt ss ss ff ff} $process]
     return [join [list \
         "* models and conditions" \
         ".lib $models/cornerMOSlv.lib mos_$process" \
@@ -42,27 +41,107 @@ proc header {process vdd vdda temp passives} {
         ".lib $models/cornerRES.lib res_$passives" \
         ".lib $models/cornerCAP.lib cap_$passives" \
         ".lib $models/cornerHBT.lib hbt_$passives" \
-        ".lib $models/cornerDIO.lib dio_$dio" \
+        ".lib $models/cornerDIO.lib dio_$process" \
         ".option seed=1 method=gear reltol=1e-4" \
         ".temp $temp" \
         ".param vdd=$vdd vdda=$vdda"] "\n"]\n
 }
 
-proc spiceinit {} {
+proc spiceinit {cells} {
     global root
     set osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
     set lines [list "set num_threads=1" "set ng_nomodcheck"]
     foreach model {psp103 r3_cmc psp103_nqs mosvar} {
         lappend lines "osdi $osdi/$model.osdi"
     }
-    lappend lines "setcs sourcepath = ( \$sourcepath [file join $root cells] )"
+    set path [file join $root cells]
+    if {$cells ne {}} {
+        set path "$cells $path"
+    }
+    lappend lines "setcs sourcepath = ( \$sourcepath $path )"
     return [join $lines "\n"]\n
+}
+
+proc slurp {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
 }
 
 proc write {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
+}
+
+# ----------------------------------------------------------------------------
+# Candidate cells
+# ----------------------------------------------------------------------------
+
+# Ladder with a top weight w: the input reaches ctl8 through n series units
+# (w = 1/(1+n)), n parallel units (w = n/(n+1)) or directly (w = 1)
+proc ladderVariant {text weight} {
+    if {![regexp -line {^XRc8\s+vin\s+ctl8\s+vss\s+(rppd.*?)\s*(\$.*)?$} $text line device]} {
+        error "ladder: no series unit XRc8 from vin to ctl8"
+    }
+    set lines {}
+    if {abs($weight - 0.5) < 1e-3} {
+        return $text
+    } elseif {abs($weight - 1.0) < 1e-3} {
+        lappend lines "Vc8  vin  ctl8 0"
+    } elseif {$weight < 0.5 + 1e-3} {
+        set count [expr {round(1.0 / $weight - 1)}]
+        if {$count < 1 || abs(1.0 / (1 + $count) - $weight) > 2e-3} {
+            error "top weight $weight is not 1/(1+n)"
+        }
+        set from vin
+        for {set unit 1} {$unit <= $count} {incr unit} {
+            set to [expr {$unit == $count ? "ctl8" : "c8_$unit"}]
+            lappend lines "XRc8_$unit $from $to vss $device"
+            set from $to
+        }
+    } else {
+        set count [expr {round($weight / (1 - $weight))}]
+        if {abs(double($count) / ($count + 1) - $weight) > 2e-3} {
+            error "top weight $weight is not n/(n+1)"
+        }
+        for {set unit 1} {$unit <= $count} {incr unit} {
+            lappend lines "XRc8_$unit vin ctl8 vss $device"
+        }
+    }
+    return [string map [list $line [join $lines \n]] $text]
+}
+
+# Delay cell with each leg at ratio r of the main starving device, on a
+# 10 nm grid, and junctions as the cell draws them (0.34 um diffusion)
+proc legVariant {text ratio} {
+    if {![regexp -line {^XMsn\s.*\sw=([0-9.]+)u\s} $text -> main]} {
+        error "delay cell: no width for XMsn"
+    }
+    set width [expr {round($ratio * $main * 100) / 100.0}]
+    if {$width < 0.15} {
+        error "leg ratio $ratio gives a width of $width um"
+    }
+    set area [format %.4g [expr {$width * 0.34}]]
+    set perimeter [format %.4g [expr {2 * ($width + 0.34)}]]
+    set lines {}
+    set count 0
+    foreach line [split $text \n] {
+        if {[regexp {^XMl[np]\s} $line]} {
+            if {![regsub {\sw=[0-9.]+u\s} $line " w=${width}u " line]
+                    || ![regsub {\sas=\S+\s+ad=\S+} $line " as=${area}p ad=${area}p" line]
+                    || ![regsub {\sps=\S+\s+pd=\S+} $line " ps=${perimeter}u pd=${perimeter}u" line]} {
+                error "delay cell: leg line without w, as, ad, ps and pd"
+            }
+            incr count
+        }
+        lappend lines $line
+    }
+    if {$count != 2} {
+        error "delay cell: $count leg devices, expected XMln and XMlp"
+    }
+    return [join $lines \n]
 }
 
 # ----------------------------------------------------------------------------
@@ -87,7 +166,8 @@ proc launch {} {
         set output [open $log w]
         fileevent $pipe readable [list collect $pipe $output $folder $deck]
         incr ::running
-        puts "started $folder $deck"
+        puts "started $folder"
+        flush stdout
     }
     if {$::running == 0} {
         set ::finished 1
@@ -103,6 +183,8 @@ proc collect {pipe output folder deck} {
     close $output
     if {[catch {close $pipe} message]} {
         lappend ::failures "$folder/$deck: $message"
+    } elseif {![file exists [file join $folder steps.txt]]} {
+        lappend ::failures "$folder/$deck: no steps.txt"
     }
     incr ::running -1
     launch
@@ -119,104 +201,83 @@ proc drain {} {
     }
 }
 
-# POINT lines of a sweep log into a table of fraction, level and frequency
-proc points {folder deck table} {
-    set channel [open [file join $folder [file rootname $deck].log] r]
-    set lines [split [read $channel] \n]
-    close $channel
-    set rows {}
-    foreach line $lines {
-        if {[regexp {^POINT\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> fraction level frequency]} {
-            lappend rows [format "%.4f %.5f %.6e" $fraction $level $frequency]
-        }
-    }
-    if {[llength $rows] < 4} {
-        error "$folder/$deck: [llength $rows] sweep points"
-    }
-    write [file join $folder $table] "fraction level_v frequency_hz\n[join $rows \n]\n"
-}
-
-proc prepare {folder condition fraction first last step} {
-    global conditions root
-    file mkdir $folder
-    lassign [dict get $conditions $condition] process vdd vdda temp passives
-    write [file join $folder header.sp] [header $process $vdd $vdda $temp $passives]
-    write [file join $folder .spiceinit] [spiceinit]
-    write [file join $folder points.sp] [join [list \
-        ".param vls_ratio=$fraction" \
-        ".csparam supply={vdd}" \
-        ".csparam first=$first" \
-        ".csparam last=$last" \
-        ".csparam step=$step" \
-        ".csparam lowest=20e6"] \n]\n
-    foreach deck {ring_sweep.sp tail_dc.sp} {
-        file copy -force [file join $root study $deck] $folder
-    }
-}
-
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
 
-set jobs 2
-set out [file join $root build window]
-set check {}
-set names {}
-for {set index 0} {$index < [llength $argv]} {incr index} {
-    set word [lindex $argv $index]
-    switch -- $word {
-        -jobs  { set jobs  [lindex $argv [incr index]] }
-        -out   { set out   [file normalize [lindex $argv [incr index]]] }
-        -check { set check [lindex $argv [incr index]] }
-        default {
-            if {![dict exists $conditions $word]} {
-                puts stderr "run.tcl: no condition $word (known: [dict keys $conditions])"
-                exit 1
+proc main {arguments} {
+    global root conditions jobs
+    set jobs 2
+    set out [file join $root build window]
+    set cells {}
+    set candidates {}
+    set names {}
+    for {set index 0} {$index < [llength $arguments]} {incr index} {
+        set word [lindex $arguments $index]
+        switch -- $word {
+            -jobs  { set jobs  [lindex $arguments [incr index]] }
+            -out   { set out   [file normalize [lindex $arguments [incr index]]] }
+            -cells { set cells [file normalize [lindex $arguments [incr index]]] }
+            -core  { lappend candidates [split [lindex $arguments [incr index]] ,] }
+            default {
+                if {![dict exists $conditions $word]} {
+                    error "no condition $word (known: [dict keys $conditions])"
+                }
+                lappend names $word
             }
-            lappend names $word
         }
     }
-}
-if {$names eq {}} {
-    set names [dict keys $conditions]
-}
-if {![info exists env(PDK_ROOT)]} {
-    puts stderr "run.tcl: PDK_ROOT is not set"
-    exit 1
+    if {![llength $candidates]} {
+        error "no candidate given with -core q,r,w"
+    }
+    if {$names eq {}} {
+        set names [dict keys $conditions]
+    }
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+
+    # cells as the candidates see them
+    set source [file join $root cells]
+    if {$cells ne {}} {
+        set source $cells
+    }
+    set ladder [slurp [file join $source ladder.spice]]
+    set cell [slurp [file join $source delay_cell.spice]]
+
+    set start [clock seconds]
+    foreach candidate $candidates {
+        if {[llength $candidate] != 3} {
+            error "candidate '[join $candidate ,]' is not q,r,w"
+        }
+        lassign $candidate q r w
+        foreach value $candidate {
+            if {![string is double -strict $value] || $value <= 0} {
+                error "candidate '[join $candidate ,]' is not q,r,w"
+            }
+        }
+        foreach name $names {
+            set folder [file join $out [format core_%s_%.3f_%.3f_%.3f $name $q $r $w]]
+            file delete -force $folder
+            file mkdir $folder
+            lassign [dict get $conditions $name] process vdd vdda temp passives
+            write [file join $folder header.sp] [header $process $vdd $vdda $temp $passives]
+            write [file join $folder .spiceinit] [spiceinit $cells]
+            write [file join $folder candidate.sp] ".param vls_ratio=$q\n"
+            write [file join $folder candidate.txt] "condition vdd q r w\n$name $vdd $q $r $w\n"
+            write [file join $folder ladder.spice] [ladderVariant $ladder $w]
+            write [file join $folder delay_cell.spice] [legVariant $cell $r]
+            file copy -force [file join $root study core_steps.sp] $folder
+            submit $folder core_steps.sp
+        }
+    }
+    drain
+    puts "core runs done in [expr {[clock seconds] - $start}] s"
 }
 
-# leg off, control from VDD down to 0.3 VDD
-set start [clock seconds]
-foreach name $names {
-    set folder [file join $out $name]
-    prepare $folder $name 0 1.0 0.3 0.05
-    submit $folder tail_dc.sp
-    submit $folder ring_sweep.sp
-}
-if {$check ne {}} {
-    foreach name {tt ss_cold} {
-        set folder [file join $out check_$name]
-        prepare $folder $name $check 0.7 0.3 0.1
-        submit $folder ring_sweep.sp
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {main $argv} message]} {
+        puts stderr "run.tcl: $message"
+        exit 1
     }
 }
-if {[catch drain message]} {
-    puts stderr "run.tcl: $message"
-    exit 1
-}
-foreach name $names {
-    points [file join $out $name] ring_sweep.sp ring.txt
-}
-if {$check ne {}} {
-    foreach name {tt ss_cold} {
-        points [file join $out check_$name] ring_sweep.sp ring.txt
-        write [file join $out check_$name leg.txt] "vls_ratio\n$check\n"
-    }
-}
-set lines {}
-foreach name $names {
-    lassign [dict get $conditions $name] process vdd vdda temp passives
-    lappend lines "$name $process $vdd $temp"
-}
-write [file join $out conditions.txt] "name process vdd temp\n[join $lines \n]\n"
-puts "sweeps done in [expr {[clock seconds] - $start}] s"

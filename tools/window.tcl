@@ -1,232 +1,141 @@
 # ============================================================================
-# window.tcl -- ring window and INL predicted from one-cell sweeps
+# window.tcl -- window and INL of core candidates from stepped runs
 # ============================================================================
 #
-# Usage: tclsh tools/window.tcl DIR ?-cell file? ?-levels list? ?-legs list?
-#                               ?-tap step? ?-pick q,r?
+# Usage: tclsh tools/window.tcl DIR ?-limit pct? ?-low hz? ?-high hz?
+#                               ?-corners list? ?-pick q,r,w?
 #
-# DIR holds conditions.txt and, for each condition, ring.txt (frequency of a
-# ring whose stages share one control voltage, leg off) and tail.txt (tail
-# current of one cell against the control and against the leg gate). A stage
-# with control c and leg gate g is taken to run as fast as a stage with the
-# leg off and the control that gives the same tail current. The ring
-# frequency is then 8 / sum(1 / f(c_k)) over the eight ladder levels c_k.
+# Each folder DIR/core_*/ holds one run of study/core_steps.sp: candidate.txt
+# (condition, vdd, level select q, leg ratio r, top weight w) and steps.txt
+# (time and v(p0)). A candidate is eligible when it has run at every corner
+# and every condition it ran keeps the INL within -limit and the ring within
+# -low to -high. Eligible candidates rank by their smallest span.
 
 namespace eval window {
     variable inputs {}
     for {set n 0} {$n <= 16} {incr n} {
         lappend inputs [expr {0.3 + 0.025 * $n}]
     }
+    variable timing {preset 360e-9 step 40e-9 window 25e-9}
 }
 
 # ----------------------------------------------------------------------------
-# Tables
+# Records
 # ----------------------------------------------------------------------------
 
-# Rows of numbers after one header line, each with count values
-proc window::table {path count} {
+# Rising crossings of level in a record of time and one voltage
+proc window::rising {path level} {
     if {![file readable $path]} {
-        error "no table $path"
+        error "no record $path"
     }
     set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    set rows {}
+    gets $channel header
+    set names [regexp -all -inline {\S+} $header]
+    if {[llength $names] != 2 || [lindex $names 0] ne "time"} {
+        close $channel
+        error "$path: the first line must name time and one voltage"
+    }
+    set edges {}
     set number 1
-    foreach line [lrange $lines 1 end] {
+    set last {}
+    while {[gets $channel line] >= 0} {
         incr number
         set values [regexp -all -inline {\S+} $line]
-        if {[llength $values] != $count} {
-            error "$path line $number: [llength $values] values, expected $count"
+        if {[llength $values] != 2 || ![string is double -strict [lindex $values 0]]
+                || ![string is double -strict [lindex $values 1]]} {
+            close $channel
+            error "$path line $number: expected two numbers"
         }
-        foreach value $values {
-            if {![string is double -strict $value]} {
-                error "$path line $number: '$value' is not a number"
+        lassign $values time value
+        if {$last ne {}} {
+            lassign $last before previous
+            if {$time < $before} {
+                close $channel
+                error "$path: time runs backwards at $time"
+            }
+            if {$previous < $level && $value >= $level} {
+                lappend edges [expr {$before + ($time - $before) * ($level - $previous) / ($value - $previous)}]
             }
         }
-        lappend rows $values
+        set last $values
     }
-    if {[llength $rows] < 4} {
-        error "$path: [llength $rows] rows are too few"
-    }
-    return $rows
-}
-
-# The one number after the header line of a small file
-proc window::number {path} {
-    if {![file readable $path]} {
-        error "no file $path"
-    }
-    set channel [open $path r]
-    set values [lrange [regexp -all -inline {\S+} [read $channel]] 1 end]
     close $channel
-    if {[llength $values] != 1 || ![string is double -strict [lindex $values 0]]} {
-        error "$path: expected one number after the header"
+    if {$last eq {}} {
+        error "$path holds no samples"
     }
-    return [lindex $values 0]
+    return [list $edges [lindex $last 0]]
 }
 
-# Width ratio of the leg to the main starving device in the cell file
-proc window::legRatio {path} {
-    if {![file readable $path]} {
-        error "no cell file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    foreach name {XMsn XMln} {
-        if {![regexp -line "^$name\\s.*\\sw=(\[0-9.\]+)u\\s" $text -> width]} {
-            error "$path: no width for $name"
-        }
-        set widths($name) $width
-    }
-    return [expr {double($widths(XMln)) / $widths(XMsn)}]
-}
-
-# ----------------------------------------------------------------------------
-# Monotone cubic interpolation (Fritsch and Carlson)
-# ----------------------------------------------------------------------------
-
-# xs must rise strictly; ys must be monotone
-proc window::curve {xs ys} {
-    set count [llength $xs]
-    if {$count < 2 || $count != [llength $ys]} {
-        error "a curve needs at least two points and one y for each x"
-    }
-    set secants {}
-    for {set i 0} {$i < $count - 1} {incr i} {
-        set dx [expr {[lindex $xs $i+1] - [lindex $xs $i]}]
-        if {$dx <= 0} {
-            error "curve abscissae do not rise at [lindex $xs $i]"
-        }
-        lappend secants [expr {([lindex $ys $i+1] - [lindex $ys $i]) / $dx}]
-    }
-    set slopes [list [lindex $secants 0]]
-    for {set i 1} {$i < $count - 1} {incr i} {
-        set left [lindex $secants $i-1]
-        set right [lindex $secants $i]
-        if {$left * $right <= 0} {
-            lappend slopes 0.0
-        } else {
-            lappend slopes [expr {2.0 / (1.0 / $left + 1.0 / $right)}]
-        }
-    }
-    lappend slopes [lindex $secants end]
-    return [dict create xs $xs ys $ys slopes $slopes]
-}
-
-# Value at x, or an error outside the curve
-proc window::at {curve x} {
-    set xs [dict get $curve xs]
-    set ys [dict get $curve ys]
-    set slopes [dict get $curve slopes]
-    set last [expr {[llength $xs] - 1}]
-    if {$x < [lindex $xs 0] || $x > [lindex $xs $last]} {
-        error [list outside $x [lindex $xs 0] [lindex $xs $last]]
-    }
+# Phase in cycles at time t from the rising edges: interpolated in the
+# period around t, or carried on from the last full period before t
+proc window::phase {edges t {backward 0}} {
     set low 0
-    set high $last
+    set high [expr {[llength $edges] - 1}]
+    if {$high < 1 || $t < [lindex $edges $backward] || (!$backward && $t > [lindex $edges end])} {
+        error "no rising edges around $t s"
+    }
     while {$high - $low > 1} {
         set middle [expr {($low + $high) / 2}]
-        if {[lindex $xs $middle] <= $x} {
+        if {[lindex $edges $middle] <= $t} {
             set low $middle
         } else {
             set high $middle
         }
     }
-    set x0 [lindex $xs $low]
-    set h [expr {[lindex $xs $high] - $x0}]
-    set t [expr {($x - $x0) / $h}]
-    set y0 [lindex $ys $low]
-    set y1 [lindex $ys $high]
-    set m0 [expr {[lindex $slopes $low] * $h}]
-    set m1 [expr {[lindex $slopes $high] * $h}]
-    return [expr {(2*$t**3 - 3*$t**2 + 1) * $y0 + ($t**3 - 2*$t**2 + $t) * $m0
-                  + (-2*$t**3 + 3*$t**2) * $y1 + ($t**3 - $t**2) * $m1}]
+    if {$backward} {
+        if {[lindex $edges $high] <= $t} {
+            set low $high
+        }
+        set before [lindex $edges $low-1]
+        set period [expr {[lindex $edges $low] - $before}]
+        return [expr {$low + ($t - [lindex $edges $low]) / $period}]
+    }
+    set before [lindex $edges $low]
+    return [expr {$low + ($t - $before) / ([lindex $edges $high] - $before)}]
 }
 
-# ----------------------------------------------------------------------------
-# Cell model of one condition
-# ----------------------------------------------------------------------------
-
-# Stage 8 takes the input itself, stage k gets 2^(k-8) of it around vls
-proc window::ladder {vin vls} {
-    set levels {}
-    for {set k 1} {$k <= 8} {incr k} {
-        lappend levels [expr {$vls + ($vin - $vls) / 2.0 ** (8 - $k)}]
+# Mean frequency over the last window of each step. The phase is taken at
+# both ends of the window itself, not at the edges inside it, so every step
+# weighs what is left of its settling alike. At the end of the window it is
+# carried on from the last period, which the next step has not reached.
+proc window::steps {edges end preset step count window} {
+    set frequencies {}
+    for {set index 0} {$index < $count} {incr index} {
+        set to [expr {$preset + ($index + 1) * $step}]
+        set from [expr {$to - $window}]
+        if {$to > $end * (1 + 1e-9)} {
+            error "the record ends at $end s, before step [expr {$index + 1}] ends at $to s"
+        }
+        if {[catch {expr {[phase $edges $to 1] - [phase $edges $from]}} cycles]} {
+            error "step [expr {$index + 1}]: $cycles"
+        }
+        if {$cycles < 1} {
+            error "step [expr {$index + 1}]: [format %.2f $cycles] cycles from $from to $to s"
+        }
+        lappend frequencies [expr {$cycles / $window}]
     }
-    return $levels
+    return $frequencies
 }
 
-# ring: rows of fraction, level, frequency; tail: rows of gate, main, leg
-proc window::model {vdd ringRows tailRows cellLeg} {
-    set levels {}
-    set logFrequencies {}
-    foreach row [lsort -real -index 1 $ringRows] {
-        lassign $row fraction level frequency
-        if {$frequency > 0} {
-            lappend levels $level
-            lappend logFrequencies [expr {log($frequency)}]
+# Condition, vdd and candidate of one run folder
+proc window::candidate {folder} {
+    set path [file join $folder candidate.txt]
+    if {![file readable $path]} {
+        error "no file $path"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set values [regexp -all -inline {\S+} [lindex $lines 1]]
+    if {[llength $lines] != 2 || [llength $values] != 5} {
+        error "$path: expected a header and condition, vdd, q, r, w"
+    }
+    foreach value [lrange $values 1 end] {
+        if {![string is double -strict $value]} {
+            error "$path: '$value' is not a number"
         }
     }
-    if {[llength $levels] < 4} {
-        error "the ring ran at [llength $levels] control levels, too few for a curve"
-    }
-    set gates {}
-    set logMain {}
-    set legs {}
-    foreach row $tailRows {
-        lassign $row gate main leg
-        if {$main <= 0 || $leg <= 0} {
-            error "tail current $main, $leg A at $gate V is not positive"
-        }
-        if {[llength $logMain] && log($main) <= [lindex $logMain end]} {
-            continue
-        }
-        lappend gates $gate
-        lappend logMain [expr {log($main)}]
-        lappend legs $leg
-    }
-    return [dict create vdd $vdd cellLeg $cellLeg \
-        frequency [curve $levels $logFrequencies] \
-        current [curve $gates $logMain] \
-        gate [curve $logMain $gates] \
-        leg [curve $gates $legs]]
-}
-
-# Ring frequency at input fraction x for leg gate fraction q and leg ratio r.
-# Returns 0 where a stage would run below the slowest point of the sweep and
-# -1 where one would need more tail current than the sweep reached.
-proc window::frequency {model x q r} {
-    set vdd [dict get $model vdd]
-    set vls [expr {$q * $vdd}]
-    set legCurrent [expr {$r / [dict get $model cellLeg] * [at [dict get $model leg] $vls]}]
-    set gates [dict get $model gate]
-    set levels [dict get $model frequency xs]
-    set sum 0.0
-    foreach level [ladder [expr {$x * $vdd}] $vls] {
-        set logCurrent [expr {log(exp([at [dict get $model current] $level]) + $legCurrent)}]
-        if {$logCurrent > [lindex [dict get $gates xs] end]} {
-            return -1
-        }
-        set gate [at $gates $logCurrent]
-        if {$gate < [lindex $levels 0]} {
-            return 0
-        }
-        if {$gate > [lindex $levels end]} {
-            return -1
-        }
-        set sum [expr {$sum + exp(-[at [dict get $model frequency] $gate])}]
-    }
-    return [expr {8.0 / $sum}]
-}
-
-# Frequency of a ring whose stages all get control c, with the cell's own leg
-# gated at q; the leg check runs compare with this
-proc window::uniform {model c q} {
-    set vdd [dict get $model vdd]
-    set current [expr {exp([at [dict get $model current] $c]) + [at [dict get $model leg] [expr {$q * $vdd}]]}]
-    return [expr {exp([at [dict get $model frequency] [at [dict get $model gate] [expr {log($current)}]]])}]
+    return $values
 }
 
 # ----------------------------------------------------------------------------
@@ -260,212 +169,156 @@ proc window::fit {xs ys} {
         error "the frequency does not move with the input"
     }
     set worst 0.0
+    set errors {}
     foreach x $xs y $ys {
-        set worst [expr {max($worst, abs($y - $meanY - $slope * ($x - $meanX)))}]
+        set error [expr {$y - $meanY - $slope * ($x - $meanX)}]
+        lappend errors [expr {100.0 * $error / $span}]
+        set worst [expr {max($worst, abs($error))}]
     }
     set sortedY [lsort -real $ys]
     return [dict create inl_pct [expr {100.0 * $worst / $span}] slope $slope \
         f_min [lindex $sortedY 0] f_max [lindex $sortedY end] \
-        f_span [expr {[lindex $sortedY end] - [lindex $sortedY 0]}]]
+        f_span [expr {[lindex $sortedY end] - [lindex $sortedY 0]}] errors $errors]
 }
 
-# Window and INL of one candidate at one condition. Where the ring leaves the
-# sweep, inl_pct is -1 and off says at which end.
-proc window::candidate {model q r} {
+# ----------------------------------------------------------------------------
+# Candidates
+# ----------------------------------------------------------------------------
+
+# Dict of candidate "q r w" to a dict of condition to its fit
+proc window::load {dir} {
     variable inputs
-    set frequencies {}
-    foreach x $inputs {
-        set f [frequency $model $x $q $r]
-        if {$f <= 0} {
-            return [dict create inl_pct -1 f_min 0 f_max 0 f_span 0 slope 0 \
-                off [expr {$f == 0 ? "below table" : "above table"}]]
-        }
-        lappend frequencies $f
+    variable timing
+    set folders [lsort [glob -nocomplain -directory $dir -type d core_*]]
+    if {![llength $folders]} {
+        error "no core runs under $dir"
     }
-    return [dict merge [fit $inputs $frequencies] {off {}}]
+    set candidates {}
+    foreach folder $folders {
+        lassign [candidate $folder] condition vdd q r w
+        lassign [rising [file join $folder steps.txt] [expr {$vdd / 2.0}]] edges end
+        set frequencies [steps $edges $end [dict get $timing preset] [dict get $timing step] \
+            [llength $inputs] [dict get $timing window]]
+        set key [format "%.3f %.3f %.3f" $q $r $w]
+        dict set candidates $key $condition [fit $inputs $frequencies]
+    }
+    return $candidates
 }
 
-# Worst of a list of candidate results: highest INL, a missing one worst of all
-proc window::worst {results} {
+# Worst INL, lowest f_min, highest f_max and smallest span over conditions
+proc window::summary {results} {
     set inl 0.0
-    foreach result $results {
-        set value [dict get $result inl_pct]
-        if {$value < 0} {
-            return Inf
-        }
-        set inl [expr {max($inl, $value)}]
+    set low Inf
+    set high 0.0
+    set span Inf
+    dict for {condition result} $results {
+        set inl [expr {max($inl, [dict get $result inl_pct])}]
+        set low [expr {min($low, [dict get $result f_min])}]
+        set high [expr {max($high, [dict get $result f_max])}]
+        set span [expr {min($span, [dict get $result f_span])}]
     }
-    return $inl
+    return [dict create inl_pct $inl f_min $low f_max $high f_span $span]
+}
+
+proc window::compare {figure a b} {
+    set x [dict get [lindex $a 1] $figure]
+    set y [dict get [lindex $b 1] $figure]
+    expr {$x < $y ? -1 : $x > $y ? 1 : 0}
+}
+
+# Candidates as rows of key, summary and eligibility, eligible ones first by
+# their smallest span, the rest by worst INL
+proc window::rank {candidates corners limit low high} {
+    set eligible {}
+    set others {}
+    dict for {key results} $candidates {
+        set summary [summary $results]
+        set missing [lmap corner $corners {expr {[dict exists $results $corner] ? [continue] : $corner}}]
+        set ok [expr {![llength $missing] && [dict get $summary inl_pct] <= $limit
+                      && [dict get $summary f_min] >= $low && [dict get $summary f_max] <= $high}]
+        set row [list $key $summary $missing]
+        if {$ok} {
+            lappend eligible $row
+        } else {
+            lappend others $row
+        }
+    }
+    set eligible [lsort -decreasing -command [list window::compare f_span] $eligible]
+    set others [lsort -increasing -command [list window::compare inl_pct] $others]
+    return [list $eligible $others]
 }
 
 # ----------------------------------------------------------------------------
-# Study
+# Report
 # ----------------------------------------------------------------------------
 
-proc window::load {dir cellLeg} {
-    set path [file join $dir conditions.txt]
-    if {![file readable $path]} {
-        error "no table $path"
-    }
-    set channel [open $path r]
-    set lines [lrange [split [string trim [read $channel]] \n] 1 end]
-    close $channel
-    set models {}
-    foreach line $lines {
-        lassign [regexp -all -inline {\S+} $line] name process vdd temp
-        if {![string is double -strict $vdd] || ![string is double -strict $temp]} {
-            error "$path: bad line '$line'"
-        }
-        set ring [table [file join $dir $name ring.txt] 3]
-        set tail [table [file join $dir $name tail.txt] 3]
-        dict set models $name [model $vdd $ring $tail $cellLeg]
-        dict set models $name process $process
-        dict set models $name temp $temp
-    }
-    return $models
+proc window::row {key summary note} {
+    lassign $key q r w
+    format "%-7.3f %-6.3f %-6.3f %8.2f %8.1f %8.1f %8.1f  %s" $q $r $w \
+        [dict get $summary inl_pct] [expr {[dict get $summary f_min] / 1e6}] \
+        [expr {[dict get $summary f_max] / 1e6}] [expr {[dict get $summary f_span] / 1e6}] $note
 }
 
-proc window::study {models levels legs corners} {
-    set rows {}
-    foreach q $levels {
-        foreach r $legs {
-            set results {}
-            foreach corner $corners {
-                lappend results [candidate [dict get $models $corner] $q $r]
-            }
-            lappend rows [list $q $r [worst $results] $results]
-        }
+proc window::report {candidates corners limit low high pick} {
+    lassign [rank $candidates $corners $limit $low $high] eligible others
+    puts [format "Candidates, INL at most %.2f%% and the ring within %.0f to %.0f MHz, largest smallest span first" \
+        $limit [expr {$low / 1e6}] [expr {$high / 1e6}]]
+    puts [format "%-7s %-6s %-6s %8s %8s %8s %8s  %s" vls/vdd leg weight inl_% fmin fmax span conditions]
+    foreach row $eligible {
+        lassign $row key summary
+        puts [row $key $summary [join [dict keys [dict get $candidates $key]] " "]]
     }
-    return [lsort -real -index 2 $rows]
-}
+    puts "\nNot eligible, lowest worst INL first"
+    foreach row $others {
+        lassign $row key summary missing
+        set note [expr {[llength $missing] ? "no run at [join $missing {, }]" : [join [dict keys [dict get $candidates $key]] " "]}]
+        puts [row $key $summary $note]
+    }
 
-# Tap that brings the mid-scale frequency of a process at 27 C and 1.2 V
-# nearest to the typical part's, from eight taps of step around q
-proc window::trim {models part q r step} {
-    set target [frequency [dict get $models tt] 0.5 $q $r]
-    set best {}
-    for {set code 0} {$code < 8} {incr code} {
-        set tap [expr {$q + ($code - 4) * $step}]
-        if {[catch {frequency [dict get $models $part] 0.5 $tap $r} f] || $f <= 0} {
-            continue
+    if {$pick ne {}} {
+        set key [format "%.3f %.3f %.3f" {*}[split $pick ,]]
+        if {![dict exists $candidates $key]} {
+            error "no run of candidate $pick"
         }
-        set distance [expr {abs(log($f / $target))}]
-        if {$best eq {} || $distance < [lindex $best 1]} {
-            set best [list $tap $distance $code]
-        }
-    }
-    if {$best eq {}} {
-        error "no tap runs the $part part"
-    }
-    return $best
-}
-
-proc window::report {dir models levels legs corners pick tapStep} {
-    set rows [study $models $levels $legs $corners]
-    puts "Candidates, worst INL over [join $corners {, }] first"
-    puts [format "%-6s %-6s %-9s %s" vls/vdd leg worst_% \
-        [join [lmap corner $corners {format "%-24s" "$corner fmin-fmax MHz inl%"}] " "]]
-    foreach row $rows {
-        lassign $row q r worstInl results
-        set cells {}
-        foreach result $results {
-            if {[dict get $result inl_pct] < 0} {
-                lappend cells [format "%-24s" [dict get $result off]]
-            } else {
-                lappend cells [format "%-24s" [format "%4.0f-%4.0f %5.2f" \
-                    [expr {[dict get $result f_min] / 1e6}] [expr {[dict get $result f_max] / 1e6}] \
-                    [dict get $result inl_pct]]]
-            }
-        }
-        puts [format "%-6.3f %-6.2f %-9.2f %s" $q $r $worstInl [join $cells " "]]
-    }
-    if {$pick eq {}} {
-        lassign [lindex $rows 0] q r
+    } elseif {[llength $eligible]} {
+        set key [lindex $eligible 0 0]
     } else {
-        lassign [split $pick ,] q r
+        puts "\nNo candidate is eligible"
+        return
     }
-    puts "\nChosen: vls/vdd = $q, leg ratio = $r"
-    puts [format "%-12s %8s %8s %8s %8s %7s" condition f_min f_max f_span ratio inl_%]
-    dict for {name model} $models {
-        set result [candidate $model $q $r]
-        if {[dict get $result inl_pct] < 0} {
-            puts [format "%-12s %s" $name [dict get $result off]]
-            continue
-        }
-        puts [format "%-12s %8.1f %8.1f %8.1f %8.3f %7.2f" $name \
+    lassign $key q r w
+    puts "\nChosen: vls/vdd = $q, leg ratio = $r, top weight = $w"
+    puts [format "%-12s %8s %8s %8s %7s %7s  %s" condition f_min f_max f_span ratio inl_% \
+        "error at 0.3, 0.4 .. 0.7 VDD, % of span"]
+    dict for {condition result} [dict get $candidates $key] {
+        set errors [lmap index {0 4 8 12 16} {format %5.2f [lindex [dict get $result errors] $index]}]
+        puts [format "%-12s %8.1f %8.1f %8.1f %7.3f %7.2f  %s" $condition \
             [expr {[dict get $result f_min] / 1e6}] [expr {[dict get $result f_max] / 1e6}] \
             [expr {[dict get $result f_span] / 1e6}] \
-            [expr {[dict get $result f_max] / [dict get $result f_min]}] [dict get $result inl_pct]]
-    }
-
-    foreach name [lsort [glob -nocomplain -directory $dir -tails check_*]] {
-        set condition [string range $name 6 end]
-        if {![dict exists $models $condition]} {
-            continue
-        }
-        set model [dict get $models $condition]
-        set legGate [number [file join $dir $name leg.txt]]
-        puts "\nLeg check at $condition, leg gate at $legGate VDD, every stage on one control"
-        puts [format "%-10s %12s %12s %8s" control_v measured_mhz table_mhz error_%]
-        foreach row [table [file join $dir $name ring.txt] 3] {
-            lassign $row fraction level measured
-            set predicted [uniform $model $level $legGate]
-            puts [format "%-10.3f %12.1f %12.1f %8.2f" $level [expr {$measured / 1e6}] \
-                [expr {$predicted / 1e6}] [expr {100.0 * ($predicted - $measured) / $measured}]]
-        }
-    }
-
-    set fast [dict get [candidate [dict get $models ff_cold] $q $r] f_max]
-    set slow [dict get [candidate [dict get $models ss_cold] $q $r] f_min]
-    puts [format "\nff_cold f_max / ss_cold f_min = %.2f (at most 8 fits 100 to 800 MHz)" [expr {$fast / $slow}]]
-
-    if {[dict exists $models ss_27] && [dict exists $models ff_27]} {
-        puts "\nTrim of $q, three bits of [expr {$tapStep}] VDD, set at 27 C and 1.2 V"
-        puts [format "%-6s %-6s %-12s %8s %8s %8s %7s" part tap condition f_min f_max f_span inl_%]
-        foreach {part process} {ss_27 ss ff_27 ff} {
-            lassign [trim $models $part $q $r $tapStep] tap distance code
-            dict for {name model} $models {
-                if {[dict get $model process] ne $process} {
-                    continue
-                }
-                set result [candidate $model $tap $r]
-                if {[dict get $result inl_pct] < 0} {
-                    puts [format "%-6s %-6.3f %-12s %s" $process $tap $name [dict get $result off]]
-                    continue
-                }
-                puts [format "%-6s %-6.3f %-12s %8.1f %8.1f %8.1f %7.2f" $process $tap $name \
-                    [expr {[dict get $result f_min] / 1e6}] [expr {[dict get $result f_max] / 1e6}] \
-                    [expr {[dict get $result f_span] / 1e6}] [dict get $result inl_pct]]
-            }
-        }
+            [expr {[dict get $result f_max] / [dict get $result f_min]}] [dict get $result inl_pct] \
+            [join $errors " "]]
     }
 }
 
 proc window::main {arguments} {
     if {[llength $arguments] < 1 || [llength $arguments] % 2 != 1} {
-        error "usage: window.tcl DIR ?-cell file? ?-levels list? ?-legs list? ?-tap step? ?-pick q,r?"
+        error "usage: window.tcl DIR ?-limit pct? ?-low hz? ?-high hz? ?-corners list? ?-pick q,r,w?"
     }
-    set root [file dirname [file dirname [file normalize [info script]]]]
-    set options [dict create \
-        -cell [file join $root cells delay_cell.spice] \
-        -levels {0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70} \
-        -legs {0.25 0.5 0.75 1.0} \
-        -tap 0.025 \
-        -pick {}]
+    set options [dict create -limit 0.8 -low 100e6 -high 800e6 \
+        -corners {tt ss_cold ff_hot ff_cold} -pick {}]
     foreach {key value} [lrange $arguments 1 end] {
         if {![dict exists $options $key]} {
             error "unknown option $key"
         }
         dict set options $key $value
     }
-    set models [load [lindex $arguments 0] [legRatio [dict get $options -cell]]]
-    foreach corner {tt ss_cold ff_hot ff_cold} {
-        if {![dict exists $models $corner]} {
-            error "no sweep of corner $corner"
+    foreach key {-limit -low -high} {
+        if {![string is double -strict [dict get $options $key]]} {
+            error "$key [dict get $options $key] is not a number"
         }
     }
-    report [lindex $arguments 0] $models [dict get $options -levels] [dict get $options -legs] \
-        {tt ss_cold ff_hot ff_cold} [dict get $options -pick] [dict get $options -tap]
+    report [load [lindex $arguments 0]] [dict get $options -corners] [dict get $options -limit] \
+        [dict get $options -low] [dict get $options -high] [dict get $options -pick]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -1,101 +1,131 @@
 # ============================================================================
-# window.test -- tcltest cases of the window study computation
+# window.test -- tcltest cases of the window study tools
 # ============================================================================
 
 package require tcltest
 namespace import ::tcltest::*
 
-set tools [file normalize [file join [file dirname [info script]] .. .. tools]]
-source [file join $tools window.tcl]
-set scratch [file join [file dirname $tools] build tests window]
+set tests [file dirname [file dirname [file normalize [info script]]]]
+set root [file dirname $tests]
+source [file join $root tools window.tcl]
+source [file join $root study run.tcl]
+set scratch [file join $root build tests window]
+file delete -force $scratch
 file mkdir $scratch
 
 # ----------------------------------------------------------------------------
-# Synthetic cells
+# Synthetic runs
 # ----------------------------------------------------------------------------
-
-# Ring frequency scale * V from 0.1 to 1 V, tail current V^2 for the main
-# device and for the leg, so a leg at the same gate doubles the current.
-proc ringRows {scale {from 0.1}} {
-    set rows {}
-    for {set i 0} {$i <= 90} {incr i} {
-        set level [expr {$from + $i * (1.0 - $from) / 90.0}]
-        lappend rows [list $level $level [expr {$scale * $level}]]
-    }
-    return $rows
-}
-
-proc tailRows {} {
-    set rows {}
-    for {set i 1} {$i <= 200} {incr i} {
-        set gate [expr {$i * 0.005}]
-        lappend rows [list $gate [expr {$gate ** 2}] [expr {$gate ** 2}]]
-    }
-    return $rows
-}
-
-proc writeTable {path header rows} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts $channel $header
-    foreach row $rows {
-        puts $channel [join $row " "]
-    }
-    close $channel
-}
-
-# A study folder with the four corners, each a copy of one synthetic cell
-proc studyFolder {name {ringText {}}} {
-    global scratch
-    set dir [file join $scratch $name]
-    file delete -force $dir
-    set lines {}
-    foreach corner {tt ss_cold ff_hot ff_cold} {
-        writeTable [file join $dir $corner ring.txt] "fraction level_v frequency_hz" [ringRows 1e9]
-        writeTable [file join $dir $corner tail.txt] "v-sweep main leg" [tailRows]
-        lappend lines "$corner tt 1.0 27"
-    }
-    if {$ringText ne {}} {
-        set channel [open [file join $dir tt ring.txt] w]
-        puts -nonewline $channel $ringText
-        close $channel
-    }
-    set channel [open [file join $dir conditions.txt] w]
-    puts $channel "name process vdd temp\n[join $lines \n]"
-    close $channel
-    set cell [file join $dir cell.spice]
-    set channel [open $cell w]
-    puts $channel "XMsn  tailn ctl vss vss sg13_lv_nmos w=2u l=1u\nXMln  tailn vls vss vss sg13_lv_nmos w=1u l=1u"
-    close $channel
-    return $dir
-}
 
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance * abs($expected)}
 }
 
-set cell [window::model 1.0 [ringRows 1e9] [tailRows] 1.0]
+# Record of p0 for a ring at the given frequency in each step, with the
+# preset at the first one. Each edge is a 2 ps ramp through vdd/2.
+proc record {path frequencies vdd} {
+    set preset [dict get $window::timing preset]
+    set step [dict get $window::timing step]
+    set rows [list "time v(p0)"]
+    set t 0.0
+    set high 0
+    set end [expr {$preset + [llength $frequencies] * $step + 20e-9}]
+    while {$t < $end} {
+        set index [expr {max(0, min([llength $frequencies] - 1, int(($t - $preset) / $step)))}]
+        set half [expr {0.5 / [lindex $frequencies $index]}]
+        lappend rows [format "%.6e %.4f" [expr {$t - 1e-12}] [expr {$high ? $vdd : 0.0}]]
+        set high [expr {!$high}]
+        lappend rows [format "%.6e %.4f" [expr {$t + 1e-12}] [expr {$high ? $vdd : 0.0}]]
+        set t [expr {$t + $half}]
+    }
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel [join $rows \n]
+    close $channel
+}
+
+# Frequencies at the 17 inputs: a line from low to high plus a bow of the
+# given fraction of the span at mid-scale
+proc transfer {low high bow} {
+    lmap x $window::inputs {
+        set u [expr {($x - 0.3) / 0.4}]
+        expr {$low + ($high - $low) * ($u + 4 * $bow * $u * (1 - $u))}
+    }
+}
+
+proc run {dir condition q r w frequencies {vdd 1.2}} {
+    set folder [file join $dir [format core_%s_%.3f_%.3f_%.3f $condition $q $r $w]]
+    file mkdir $folder
+    set channel [open [file join $folder candidate.txt] w]
+    puts $channel "condition vdd q r w\n$condition $vdd $q $r $w"
+    close $channel
+    record [file join $folder steps.txt] $frequencies $vdd
+    return $folder
+}
 
 # ----------------------------------------------------------------------------
-# Ladder and interpolation
+# Records
 # ----------------------------------------------------------------------------
 
-test ladder-weights {stage 8 takes the input, stage 1 a 128th of it} -body {
-    lmap level [window::ladder 1.0 0.5] {format %.7f $level}
-} -result {0.5039062 0.5078125 0.5156250 0.5312500 0.5625000 0.6250000 0.7500000 1.0000000}
+test rising-edges {rising crossings only, interpolated on the sample ramp} -body {
+    set path [file join $scratch triangle.txt]
+    set channel [open $path w]
+    puts $channel "time v(p0)\n0 0\n1 1.0\n2 1.0\n3 0\n4 0\n5 1.0"
+    close $channel
+    window::rising $path 0.25
+} -result {{0.25 4.25} 5}
 
-test curve-linear {a straight line is reproduced between the points} -body {
-    set line [window::curve {0 1 2 4} {1 3 5 9}]
-    format %.6f [window::at $line 2.7]
-} -result 6.400000
+test rising-garbled {a word in the record fails} -body {
+    set path [file join $scratch garbled.txt]
+    set channel [open $path w]
+    puts $channel "time v(p0)\n0 0\n1 one\n2 0"
+    close $channel
+    window::rising $path 0.5
+} -returnCodes error -match glob -result {*line 3: expected two numbers}
 
-test curve-outside {a value outside the curve is an error} -body {
-    window::at [window::curve {0 1 2} {0 1 2}] 2.5
-} -returnCodes error -match glob -result {outside 2.5*}
+test rising-header {a record without its column names fails} -body {
+    set path [file join $scratch noheader.txt]
+    set channel [open $path w]
+    puts $channel "0 0\n1 1"
+    close $channel
+    window::rising $path 0.5
+} -returnCodes error -match glob -result {*must name time*}
 
-test curve-falling-x {abscissae that do not rise are refused} -body {
-    window::curve {0 2 1} {0 1 2}
-} -returnCodes error -match glob -result {*do not rise*}
+test rising-missing {a missing record fails} -body {
+    window::rising [file join $scratch none.txt] 0.5
+} -returnCodes error -match glob -result {no record *}
+
+test phase-uneven {phase is linear between edges of unequal spacing} -body {
+    list [window::phase {0 1 3} 2.0] [window::phase {0 1 3} 0.5]
+} -result {1.5 0.5}
+
+test phase-outside {a time beyond the last edge is an error} -body {
+    window::phase {0 1 2} 2.5
+} -returnCodes error -match glob -result {no rising edges around*}
+
+test phase-backward {carried on from the last period, the next one is not seen} -body {
+    list [window::phase {0 1 3} 1.5 1] [window::phase {0 1 2 2.5} 2.0 1]
+} -result {1.5 2.0}
+
+test steps-known {two steps at 100 and 250 MHz read back in order} -body {
+    set path [file join $scratch two.txt]
+    record $path {100e6 250e6} 1.2
+    lassign [window::rising $path 0.6] edges end
+    lmap f [window::steps $edges $end [dict get $window::timing preset] 40e-9 2 25e-9] {format %.4f [expr {$f / 1e6}]}
+} -result {100.0000 250.0000}
+
+test steps-short {a record that ends before the last step fails} -body {
+    set path [file join $scratch two.txt]
+    lassign [window::rising $path 0.6] edges end
+    window::steps $edges $end [dict get $window::timing preset] 40e-9 3 25e-9
+} -returnCodes error -match glob -result {the record ends at * before step 3*}
+
+test steps-slow {a window shorter than one period fails} -body {
+    set path [file join $scratch slow.txt]
+    record $path {30e6 30e6} 1.2
+    lassign [window::rising $path 0.6] edges end
+    window::steps $edges $end [dict get $window::timing preset] 40e-9 2 25e-9
+} -returnCodes error -match glob -result {step 1: 0.75 cycles*}
 
 # ----------------------------------------------------------------------------
 # Best-fit line
@@ -125,6 +155,12 @@ test fit-falling {a falling parabola gives the same INL and a negative slope} -b
     list [format %.4f [dict get $result inl_pct]] [format %.4f [dict get $result slope]]
 } -result {15.6250 -1.0000}
 
+test fit-sign {the error of a bowed-up middle is positive there} -body {
+    lassign [squares -1] xs ys
+    set errors [dict get [window::fit $xs $ys] errors]
+    list [expr {[lindex $errors 8] > 0}] [expr {[lindex $errors 0] < 0}]
+} -result {1 1}
+
 test fit-line {a straight line has no INL, and the window is read off} -body {
     set result [window::fit {0.3 0.5 0.7} {2e8 4e8 6e8}]
     list [format %.6f [dict get $result inl_pct]] [expr {[dict get $result f_min] / 1e6}] \
@@ -136,93 +172,118 @@ test fit-flat {a frequency that never moves is an error} -body {
 } -returnCodes error -result {the frequency does not move with the input}
 
 # ----------------------------------------------------------------------------
-# Ring frequency from the ladder levels
+# Worst case and ranking
 # ----------------------------------------------------------------------------
 
-test frequency-centre {at the level-select input every stage runs at f(vls)} -body {
-    near [window::frequency $cell 0.5 0.5 0.0] 5e8 1e-4
+proc result {inl low high} {
+    dict create inl_pct $inl f_min $low f_max $high f_span [expr {$high - $low}]
+}
+
+test summary-order {worst INL, lowest f_min, highest f_max, smallest span in either order} -body {
+    set a [result 0.3 150e6 200e6]
+    set b [result 0.7 120e6 260e6]
+    set c [result 0.5 180e6 190e6]
+    list [window::summary [dict create x $a y $b z $c]] [window::summary [dict create z $c y $b x $a]]
+} -result [lrepeat 2 {inl_pct 0.7 f_min 120000000.0 f_max 260000000.0 f_span 10000000.0}]
+
+proc candidates {} {
+    dict create \
+        {0.500 0.750 0.500} [dict create tt [result 0.4 150e6 190e6] ss_cold [result 0.6 110e6 140e6]] \
+        {0.550 0.500 0.500} [dict create tt [result 0.3 170e6 230e6] ss_cold [result 0.7 120e6 170e6]] \
+        {0.600 0.375 0.500} [dict create tt [result 0.9 200e6 280e6] ss_cold [result 0.5 150e6 210e6]] \
+        {0.450 1.000 0.500} [dict create tt [result 0.2 120e6 200e6] ss_cold [result 0.3 90e6 140e6]] \
+        {0.650 0.250 0.500} [dict create tt [result 0.2 250e6 330e6]]
+}
+
+test rank-span {eligible candidates rank by their smallest span} -body {
+    lassign [window::rank [candidates] {tt ss_cold} 0.8 100e6 800e6] eligible others
+    lmap row $eligible {lindex $row 0}
+} -result {{0.550 0.500 0.500} {0.500 0.750 0.500}}
+
+test rank-span-order {the ranking does not follow the order of the runs} -body {
+    set reversed {}
+    foreach key [lreverse [dict keys [candidates]]] {
+        dict set reversed $key [dict get [candidates] $key]
+    }
+    lassign [window::rank $reversed {tt ss_cold} 0.8 100e6 800e6] eligible others
+    lmap row $eligible {lindex $row 0}
+} -result {{0.550 0.500 0.500} {0.500 0.750 0.500}}
+
+test rank-excluded {INL over the limit, a slow ring and a missing corner exclude} -body {
+    lassign [window::rank [candidates] {tt ss_cold} 0.8 100e6 800e6] eligible others
+    lmap row $others {list [lindex $row 0] [lindex $row 2]}
+} -result {{{0.650 0.250 0.500} ss_cold} {{0.450 1.000 0.500} {}} {{0.600 0.375 0.500} {}}}
+
+# ----------------------------------------------------------------------------
+# Candidate cells
+# ----------------------------------------------------------------------------
+
+set ladder [slurp [file join $root cells ladder.spice]]
+set cell [slurp [file join $root cells delay_cell.spice]]
+
+test ladder-third {a top weight of one third puts two units in series} -body {
+    regexp -all -inline -line {^XRc8\S*\s+\S+\s+\S+} [ladderVariant $ladder 0.333]
+} -result {{XRc8_1 vin c8_1} {XRc8_2 c8_1 ctl8}}
+
+test ladder-two-thirds {a top weight of two thirds puts two units in parallel} -body {
+    regexp -all -inline -line {^XRc8\S*\s+\S+\s+\S+} [ladderVariant $ladder 0.667]
+} -result {{XRc8_1 vin ctl8} {XRc8_2 vin ctl8}}
+
+test ladder-half {a top weight of one half keeps the ladder as it is} -body {
+    expr {[ladderVariant $ladder 0.5] eq $ladder}
 } -result 1
 
-test frequency-harmonic {eight unequal stages add delays, not frequencies} -body {
-    near [window::frequency $cell 0.7 0.5 0.0] 5.43255e8 1e-4
-} -result 1
+test ladder-odd {a weight that units cannot make is refused} -body {
+    ladderVariant $ladder 0.4
+} -returnCodes error -result {top weight 0.4 is not 1/(1+n)}
 
-test frequency-leg {a full leg at vls doubles the tail current at the centre} -body {
-    near [window::frequency $cell 0.5 0.5 1.0] [expr {1e9 * sqrt(0.5)}] 1e-4
-} -result 1
+test leg-width {a leg of one half of the 4 um main device is 2 um wide} -body {
+    regexp -all -inline -line {^XMl[np].*pd=\S+} [legVariant $cell 0.5]
+} -match glob -result {{XMln *w=2.0u *l=2u*as=0.68p ad=0.68p*ps=4.68u pd=4.68u} {XMlp *w=2.0u *l=2u*as=0.68p ad=0.68p*ps=4.68u pd=4.68u}}
 
-test frequency-leg-ratio {the leg scales with its ratio to the cell's own leg} -body {
-    set quarter [window::model 1.0 [ringRows 1e9] [tailRows] 0.25]
-    near [window::frequency $quarter 0.5 0.5 0.5] [expr {1e9 * sqrt(0.75)}] 1e-4
-} -result 1
-
-test frequency-below {a stage below the slowest swept point gives 0} -body {
-    set narrow [window::model 1.0 [ringRows 1e9 0.4] [tailRows] 1.0]
-    list [window::frequency $narrow 0.3 0.3 0.0] [dict get [window::candidate $narrow 0.3 0.0] off]
-} -result {0 {below table}}
-
-test frequency-above {a tail current beyond the tail table gives -1} -body {
-    window::frequency $cell 1.0 1.0 1.0
-} -result -1
+test leg-missing {a cell without its legs is refused} -body {
+    legVariant [regsub -all -line {^XMl[np].*$} $cell {}] 0.5
+} -returnCodes error -result {delay cell: 0 leg devices, expected XMln and XMlp}
 
 # ----------------------------------------------------------------------------
-# Worst corner and trim
+# Command line
 # ----------------------------------------------------------------------------
 
-test worst-order {the highest INL is the worst in either order} -body {
-    list [window::worst {{inl_pct 1.0} {inl_pct 2.5} {inl_pct 1.7}}] \
-         [window::worst {{inl_pct 2.5} {inl_pct 1.7} {inl_pct 1.0}}]
-} -result {2.5 2.5}
+proc studyFolder {name} {
+    global scratch
+    set dir [file join $scratch $name]
+    file delete -force $dir
+    foreach condition {tt ss_cold ff_hot ff_cold} low {180e6 110e6 200e6 350e6} {
+        run $dir $condition 0.55 0.5 0.5 [transfer $low [expr {1.25 * $low}] 0.004]
+        run $dir $condition 0.5 0.75 0.5 [transfer $low [expr {1.4 * $low}] 0.016]
+    }
+    return $dir
+}
 
-test worst-missing {a corner off the table is worse than any INL} -body {
-    window::worst {{inl_pct 9.0} {inl_pct -1}}
-} -result Inf
-
-test trim-direction {a slow part gets a higher tap and a fast part a lower one} -body {
-    set models [dict create \
-        tt    [window::model 1.0 [ringRows 1e9]    [tailRows] 1.0] \
-        ss_27 [window::model 1.0 [ringRows 0.95e9] [tailRows] 1.0] \
-        ff_27 [window::model 1.0 [ringRows 1.08e9] [tailRows] 1.0]]
-    list [format %.3f [lindex [window::trim $models ss_27 0.5 1.0 0.025] 0]] \
-         [format %.3f [lindex [window::trim $models ff_27 0.5 1.0 0.025] 0]]
-} -result {0.525 0.450}
-
-# ----------------------------------------------------------------------------
-# Files and command line
-# ----------------------------------------------------------------------------
-
-test leg-ratio {the leg ratio is read from the cell file} -body {
-    window::legRatio [file join [studyFolder legs] cell.spice]
-} -result 0.5
-
-test leg-ratio-missing {a cell file without the leg is an error} -body {
-    set path [file join $scratch noleg.spice]
-    set channel [open $path w]
-    puts $channel "XMsn  tailn ctl vss vss sg13_lv_nmos w=2u l=1u"
-    close $channel
-    window::legRatio $path
-} -returnCodes error -match glob -result {*no width for XMln}
-
-test command-runs {a complete folder gives a table and a choice} -body {
+test command-choice {a complete folder picks the candidate within the limit} -body {
     set dir [studyFolder good]
-    set output [exec tclsh [file join $tools window.tcl] $dir -cell [file join $dir cell.spice] -legs {0.5 1.0}]
-    regexp {Chosen: vls/vdd = \S+, leg ratio = \S+} $output
-} -result 1
+    set output [exec tclsh [file join $root tools window.tcl] $dir]
+    list [regexp {Chosen: vls/vdd = 0.550, leg ratio = 0.500, top weight = 0.500} $output] \
+         [regexp -line {^tt\s+180.0\s+225.0\s+45.0\s+1.250\s+0.25} $output]
+} -result {1 1}
 
-test command-missing {a missing corner table fails the run} -body {
+test command-missing {a run without its record fails} -body {
     set dir [studyFolder missing]
-    file delete [file join $dir ff_cold ring.txt]
-    exec tclsh [file join $tools window.tcl] $dir -cell [file join $dir cell.spice]
-} -returnCodes error -match glob -result {*no table*ff_cold*ring.txt*}
+    file delete [file join $dir core_ff_cold_0.550_0.500_0.500 steps.txt]
+    exec tclsh [file join $root tools window.tcl] $dir
+} -returnCodes error -match glob -result {*no record *core_ff_cold_0.550_0.500_0.500*steps.txt*}
 
-test command-garbled {a word in a number column fails the run} -body {
-    set dir [studyFolder garbled "fraction level_v frequency_hz\n0.3 0.3 3e8\n0.4 0.4 abc\n0.5 0.5 5e8\n0.6 0.6 6e8\n"]
-    exec tclsh [file join $tools window.tcl] $dir -cell [file join $dir cell.spice]
-} -returnCodes error -match glob -result {*'abc' is not a number*}
+test command-garbled {a candidate file with a word for a number fails} -body {
+    set dir [studyFolder garbled]
+    set channel [open [file join $dir core_tt_0.500_0.750_0.500 candidate.txt] w]
+    puts $channel "condition vdd q r w\ntt 1.2 half 0.75 0.5"
+    close $channel
+    exec tclsh [file join $root tools window.tcl] $dir
+} -returnCodes error -match glob -result {*'half' is not a number*}
 
-test command-short-row {a row with a value missing fails the run} -body {
-    set dir [studyFolder short "fraction level_v frequency_hz\n0.3 0.3 3e8\n0.4 0.4\n0.5 0.5 5e8\n0.6 0.6 6e8\n"]
-    exec tclsh [file join $tools window.tcl] $dir -cell [file join $dir cell.spice]
-} -returnCodes error -match glob -result {*2 values, expected 3*}
+test command-empty {a folder without runs fails} -body {
+    file mkdir [file join $scratch empty]
+    exec tclsh [file join $root tools window.tcl] [file join $scratch empty]
+} -returnCodes error -match glob -result {*no core runs under*}
 
 cleanupTests
