@@ -3,6 +3,7 @@
 # ============================================================================
 #
 # Usage: tclsh study/run.tcl ?-jobs n? ?-out dir? ?-cells dir?
+#                            ?-mismatch groups -seeds list?
 #                            -core q,r,w ?-core q,r,w ...? ?condition ...?
 #
 # Each candidate (level select q as a fraction of VDD, leg ratio r to the
@@ -10,6 +11,8 @@
 # each condition, in a folder of its own under the output directory. The
 # folder holds the models and conditions, the candidate's ladder and delay
 # cell, and a .spiceinit that puts -cells and then cells/ on the source path.
+# With -mismatch, each condition runs once for each group and seed with the
+# kit's mismatch models on that group of devices alone.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
@@ -32,17 +35,19 @@ set conditions {
     ff_cold_wcs {ff 1.32 3.6 -40 wcs}
 }
 
-proc header {process vdd vdda temp passives} {
+# Models and conditions; a seed switches on the kit's mismatch models
+proc header {process vdd vdda temp passives {seed {}}} {
     set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set suffix [expr {$seed eq {} ? "" : "_mismatch"}]
     return [join [list \
         "* models and conditions" \
-        ".lib $models/cornerMOSlv.lib mos_$process" \
-        ".lib $models/cornerMOShv.lib mos_$process" \
-        ".lib $models/cornerRES.lib res_$passives" \
-        ".lib $models/cornerCAP.lib cap_$passives" \
+        ".lib $models/cornerMOSlv.lib mos_$process$suffix" \
+        ".lib $models/cornerMOShv.lib mos_$process$suffix" \
+        ".lib $models/cornerRES.lib res_$passives$suffix" \
+        ".lib $models/cornerCAP.lib cap_$passives$suffix" \
         ".lib $models/cornerHBT.lib hbt_$passives" \
         ".lib $models/cornerDIO.lib dio_$process" \
-        ".option seed=1 method=gear reltol=1e-4" \
+        ".option seed=[expr {$seed eq {} ? 1 : $seed}] method=gear reltol=1e-4" \
         ".temp $temp" \
         ".param vdd=$vdd vdda=$vdda"] "\n"]\n
 }
@@ -144,6 +149,30 @@ proc legVariant {text ratio} {
     return [join $lines \n]
 }
 
+# Mismatch of one group of devices only: every kit device of a cell file
+# whose name does not match keep gets mm_ok=0
+set groups {
+    all    {ladder .* delay_cell .* phase_buffer .* core .*}
+    ladder {ladder .*}
+    starve {delay_cell {^XM[sl]}}
+    stage  {delay_cell {^XM[pnc]}}
+    phase  {phase_buffer .*}
+}
+
+proc quiet {text keep} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^(X\S+)\s.*\s(sg13_lv_nmos|sg13_lv_pmos|rppd|cap_cmim)\s} $line -> name]
+                && ![regexp $keep $name]} {
+            if {[regexp {^(.*?)(\s+\$.*)?$} $line -> device comment]} {
+                set line "$device mm_ok=0$comment"
+            }
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
+
 # ----------------------------------------------------------------------------
 # Job queue, at most jobs ngspice runs at once
 # ----------------------------------------------------------------------------
@@ -212,6 +241,8 @@ proc main {arguments} {
     set cells {}
     set candidates {}
     set names {}
+    set mismatch {}
+    set seeds {}
     for {set index 0} {$index < [llength $arguments]} {incr index} {
         set word [lindex $arguments $index]
         switch -- $word {
@@ -219,6 +250,8 @@ proc main {arguments} {
             -out   { set out   [file normalize [lindex $arguments [incr index]]] }
             -cells { set cells [file normalize [lindex $arguments [incr index]]] }
             -core  { lappend candidates [split [lindex $arguments [incr index]] ,] }
+            -mismatch { set mismatch [lindex $arguments [incr index]] }
+            -seeds { set seeds [lindex $arguments [incr index]] }
             default {
                 if {![dict exists $conditions $word]} {
                     error "no condition $word (known: [dict keys $conditions])"
@@ -233,6 +266,19 @@ proc main {arguments} {
     if {$names eq {}} {
         set names [dict keys $conditions]
     }
+    foreach group $mismatch {
+        if {![dict exists $::groups $group]} {
+            error "no mismatch group $group (known: [dict keys $::groups])"
+        }
+    }
+    if {[llength $mismatch] != 0 && [llength $seeds] == 0} {
+        error "mismatch runs need -seeds"
+    }
+    foreach seed $seeds {
+        if {![string is integer -strict $seed] || $seed < 1} {
+            error "seed $seed is not a positive integer"
+        }
+    }
     if {![info exists ::env(PDK_ROOT)]} {
         error "PDK_ROOT is not set"
     }
@@ -242,8 +288,22 @@ proc main {arguments} {
     if {$cells ne {}} {
         set source $cells
     }
-    set ladder [slurp [file join $source ladder.spice]]
-    set cell [slurp [file join $source delay_cell.spice]]
+    foreach name {ladder delay_cell phase_buffer core} {
+        set text($name) [slurp [file join $source $name.spice]]
+    }
+
+    # one run a candidate and condition, or a candidate, group and seed
+    set runs {}
+    foreach name $names {
+        if {$mismatch eq {}} {
+            lappend runs [list $name $name {} {}]
+        }
+        foreach group $mismatch {
+            foreach seed $seeds {
+                lappend runs [list $name $name:$group:$seed $group $seed]
+            }
+        }
+    }
 
     set start [clock seconds]
     foreach candidate $candidates {
@@ -256,17 +316,33 @@ proc main {arguments} {
                 error "candidate '[join $candidate ,]' is not q,r,w"
             }
         }
-        foreach name $names {
-            set folder [file join $out [format core_%s_%.3f_%.3f_%.3f $name $q $r $w]]
+        set cell(ladder) [ladderVariant $text(ladder) $w]
+        set cell(delay_cell) [legVariant $text(delay_cell) $r]
+        set cell(phase_buffer) $text(phase_buffer)
+        set cell(core) $text(core)
+        foreach run $runs {
+            lassign $run name label group seed
+            set folder [file join $out [format core_%s_%.3f_%.3f_%.3f [string map {: _} $label] $q $r $w]]
             file delete -force $folder
             file mkdir $folder
             lassign [dict get $conditions $name] process vdd vdda temp passives
-            write [file join $folder header.sp] [header $process $vdd $vdda $temp $passives]
+            write [file join $folder header.sp] [header $process $vdd $vdda $temp $passives $seed]
             write [file join $folder .spiceinit] [spiceinit $cells]
             write [file join $folder candidate.sp] ".param vls_ratio=$q\n"
-            write [file join $folder candidate.txt] "condition vdd q r w\n$name $vdd $q $r $w\n"
-            write [file join $folder ladder.spice] [ladderVariant $ladder $w]
-            write [file join $folder delay_cell.spice] [legVariant $cell $r]
+            write [file join $folder candidate.txt] "condition vdd q r w\n$label $vdd $q $r $w\n"
+            foreach file {ladder delay_cell phase_buffer core} {
+                set body $cell($file)
+                if {$group ne {}} {
+                    set keep {^$}
+                    if {[dict exists $::groups $group $file]} {
+                        set keep [dict get $::groups $group $file]
+                    }
+                    set body [quiet $body $keep]
+                }
+                if {$file in {ladder delay_cell} || $group ne {}} {
+                    write [file join $folder $file.spice] $body
+                }
+            }
             file copy -force [file join $root study core_steps.sp] $folder
             submit $folder core_steps.sp
         }

@@ -232,6 +232,10 @@ proc window::rank {candidates corners limit low high} {
     set eligible {}
     set others {}
     dict for {key results} $candidates {
+        set results [dict filter $results script {condition -} {expr {![string match *:* $condition]}}]
+        if {![dict size $results]} {
+            continue
+        }
         set summary [summary $results]
         set missing [lmap corner $corners {expr {[dict exists $results $corner] ? [continue] : $corner}}]
         set ok [expr {![llength $missing] && [dict get $summary inl_pct] <= $limit
@@ -291,12 +295,44 @@ proc window::report {candidates corners limit low high pick} {
     puts [format "%-12s %8s %8s %8s %7s %7s  %s" condition f_min f_max f_span ratio inl_% \
         "error at 0.3, 0.4 .. 0.7 VDD, % of span"]
     dict for {condition result} [dict get $candidates $key] {
+        if {[string match *:* $condition]} {
+            continue
+        }
         set errors [lmap index {0 4 8 12 16} {format %5.2f [lindex [dict get $result errors] $index]}]
         puts [format "%-12s %8.1f %8.1f %8.1f %7.3f %7.2f  %s" $condition \
             [expr {[dict get $result f_min] / 1e6}] [expr {[dict get $result f_max] / 1e6}] \
             [expr {[dict get $result f_span] / 1e6}] \
             [expr {[dict get $result f_max] / [dict get $result f_min]}] [dict get $result inl_pct] \
             [join $errors " "]]
+    }
+}
+
+# Runs named CONDITION:GROUP:SEED, with mismatch on one group of devices,
+# as the worst INL and spread of each group beside the nominal run
+proc window::mismatch {candidates} {
+    set lines {}
+    dict for {key results} $candidates {
+        set groups {}
+        dict for {condition result} $results {
+            if {[regexp {^([^:]+):([^:]+):(\d+)$} $condition -> base group seed]} {
+                dict lappend groups "$base $group" [list $seed [dict get $result inl_pct]]
+            }
+        }
+        dict for {name samples} $groups {
+            lassign $name base group
+            set values [lmap sample [lsort -integer -index 0 $samples] {lindex $sample 1}]
+            set nominal -
+            if {[dict exists $results $base]} {
+                set nominal [format %.2f [dict get $results $base inl_pct]]
+            }
+            lappend lines [format "%-19s %-10s %-8s %8s %8.2f  %s" $key $base $group $nominal \
+                [tcl::mathfunc::max {*}$values] [join [lmap value $values {format %.2f $value}] " "]]
+        }
+    }
+    if {[llength $lines]} {
+        puts "\nMismatch runs, INL in % of span"
+        puts [format "%-19s %-10s %-8s %8s %8s  %s" candidate condition group nominal worst "each seed"]
+        puts [join $lines \n]
     }
 }
 
@@ -317,8 +353,10 @@ proc window::main {arguments} {
             error "$key [dict get $options $key] is not a number"
         }
     }
-    report [load [lindex $arguments 0]] [dict get $options -corners] [dict get $options -limit] \
+    set candidates [load [lindex $arguments 0]]
+    report $candidates [dict get $options -corners] [dict get $options -limit] \
         [dict get $options -low] [dict get $options -high] [dict get $options -pick]
+    mismatch $candidates
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -214,6 +214,19 @@ test rank-excluded {INL over the limit, a slow ring and a missing corner exclude
     lmap row $others {list [lindex $row 0] [lindex $row 2]}
 } -result {{{0.650 0.250 0.500} ss_cold} {{0.450 1.000 0.500} {}} {{0.600 0.375 0.500} {}}}
 
+test mismatch-worst {each group shows its worst seed whichever comes first} -body {
+    window::mismatch [dict create {0.550 0.500 0.500} [dict create \
+        tt [result 0.30 200e6 250e6] \
+        tt:ladder:2 [result 0.55 200e6 250e6] tt:ladder:1 [result 0.41 200e6 250e6] \
+        tt:starve:1 [result 0.72 200e6 250e6] tt:starve:2 [result 0.35 200e6 250e6]]]
+} -match regexp -output {ladder\s+0.30\s+0.55  0.41 0.55\n.*starve\s+0.30\s+0.72  0.72 0.35\n}
+
+test mismatch-ranked-apart {mismatch runs do not count as conditions of a candidate} -body {
+    lassign [window::rank [dict create {0.550 0.500 0.500} [dict create \
+        tt [result 0.30 200e6 250e6] tt:all:1 [result 1.9 200e6 250e6]]] {tt} 0.8 100e6 800e6] eligible
+    llength $eligible
+} -result 1
+
 # ----------------------------------------------------------------------------
 # Candidate cells
 # ----------------------------------------------------------------------------
@@ -244,6 +257,26 @@ test leg-width {a leg of one half of the 4 um main device is 2 um wide} -body {
 test leg-missing {a cell without its legs is refused} -body {
     legVariant [regsub -all -line {^XMl[np].*$} $cell {}] 0.5
 } -returnCodes error -result {delay cell: 0 leg devices, expected XMln and XMlp}
+
+test quiet-others {devices outside the group lose their mismatch, comments stay} -body {
+    set text "XMsn  t c vss vss sg13_lv_nmos w=4u l=2u   \$ main\nXMpn  o i vdd vdd sg13_lv_pmos w=4.4u l=0.13u\nX1 a b c delay_cell"
+    split [quiet $text {^XM[sl]}] \n
+} -result {{XMsn  t c vss vss sg13_lv_nmos w=4u l=2u   $ main} {XMpn  o i vdd vdd sg13_lv_pmos w=4.4u l=0.13u mm_ok=0} {X1 a b c delay_cell}}
+
+test quiet-comment {mm_ok goes ahead of the comment} -body {
+    quiet "XC8 ctl8 vss cap_cmim w=18u l=18u  \$ 0.5 pF" {^$}
+} -result {XC8 ctl8 vss cap_cmim w=18u l=18u mm_ok=0  $ 0.5 pF}
+
+test header-mismatch {a seed selects the mismatch sections and sets the seed} -setup {
+    set saved [array get ::env PDK_ROOT]
+    set ::env(PDK_ROOT) /pdk
+} -body {
+    set text [header tt 1.2 3.3 27 typ 7]
+    list [regexp {mos_tt_mismatch} $text] [regexp {res_typ_mismatch} $text] [regexp {seed=7 } $text] \
+         [regexp {mismatch} [header tt 1.2 3.3 27 typ]]
+} -cleanup {
+    array set ::env $saved
+} -result {1 1 1 0}
 
 # ----------------------------------------------------------------------------
 # Command line
