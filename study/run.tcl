@@ -3,8 +3,8 @@
 # ============================================================================
 #
 # Usage: tclsh study/run.tcl ?-jobs n? ?-out dir? ?-cells dir?
-#                            ?-mismatch groups -seeds list?
-#                            -core q,r,w ?-core q,r,w ...? ?condition ...?
+#                            ?-mismatch groups -seeds list? ?-deck name?
+#                            ?-core q,r,w ...? ?condition ...?
 #
 # Each candidate (level select q as a fraction of VDD, leg ratio r to the
 # main starving device, top ladder weight w) runs study/core_steps.sp once at
@@ -12,7 +12,8 @@
 # folder holds the models and conditions, the candidate's ladder and delay
 # cell, and a .spiceinit that puts -cells and then cells/ on the source path.
 # With -mismatch, each condition runs once for each group and seed with the
-# kit's mismatch models on that group of devices alone.
+# kit's mismatch models on that group of devices alone. -deck runs another
+# deck of study/ once at each condition, without a candidate.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
@@ -212,7 +213,7 @@ proc collect {pipe output folder deck} {
     close $output
     if {[catch {close $pipe} message]} {
         lappend ::failures "$folder/$deck: $message"
-    } elseif {![file exists [file join $folder steps.txt]]} {
+    } elseif {$deck eq "core_steps.sp" && ![file exists [file join $folder steps.txt]]} {
         lappend ::failures "$folder/$deck: no steps.txt"
     }
     incr ::running -1
@@ -243,6 +244,7 @@ proc main {arguments} {
     set names {}
     set mismatch {}
     set seeds {}
+    set deck {}
     for {set index 0} {$index < [llength $arguments]} {incr index} {
         set word [lindex $arguments $index]
         switch -- $word {
@@ -252,6 +254,7 @@ proc main {arguments} {
             -core  { lappend candidates [split [lindex $arguments [incr index]] ,] }
             -mismatch { set mismatch [lindex $arguments [incr index]] }
             -seeds { set seeds [lindex $arguments [incr index]] }
+            -deck  { set deck  [lindex $arguments [incr index]] }
             default {
                 if {![dict exists $conditions $word]} {
                     error "no condition $word (known: [dict keys $conditions])"
@@ -260,8 +263,8 @@ proc main {arguments} {
             }
         }
     }
-    if {![llength $candidates]} {
-        error "no candidate given with -core q,r,w"
+    if {![llength $candidates] && $deck eq {}} {
+        error "no candidate given with -core q,r,w, and no -deck"
     }
     if {$names eq {}} {
         set names [dict keys $conditions]
@@ -305,7 +308,24 @@ proc main {arguments} {
         }
     }
 
+    # a study deck of its own at each condition
     set start [clock seconds]
+    if {$deck ne {}} {
+        if {![file readable [file join $root study $deck]]} {
+            error "no deck study/$deck"
+        }
+        foreach name $names {
+            set folder [file join $out [file rootname $deck]_$name]
+            file delete -force $folder
+            file mkdir $folder
+            lassign [dict get $conditions $name] process vdd vdda temp passives
+            write [file join $folder header.sp] [header $process $vdd $vdda $temp $passives]
+            write [file join $folder .spiceinit] [spiceinit $cells]
+            file copy -force [file join $root study $deck] $folder
+            submit $folder $deck
+        }
+    }
+
     foreach candidate $candidates {
         if {[llength $candidate] != 3} {
             error "candidate '[join $candidate ,]' is not q,r,w"

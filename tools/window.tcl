@@ -205,8 +205,9 @@ proc window::load {dir} {
     return $candidates
 }
 
-# Worst INL, lowest f_min, highest f_max and smallest span over conditions
-proc window::summary {results} {
+# Worst INL, lowest f_min and highest f_max over conditions, and the
+# smallest span over the corners among them (all of them if none is given)
+proc window::summary {results {corners {}}} {
     set inl 0.0
     set low Inf
     set high 0.0
@@ -215,7 +216,9 @@ proc window::summary {results} {
         set inl [expr {max($inl, [dict get $result inl_pct])}]
         set low [expr {min($low, [dict get $result f_min])}]
         set high [expr {max($high, [dict get $result f_max])}]
-        set span [expr {min($span, [dict get $result f_span])}]
+        if {![llength $corners] || $condition in $corners} {
+            set span [expr {min($span, [dict get $result f_span])}]
+        }
     }
     return [dict create inl_pct $inl f_min $low f_max $high f_span $span]
 }
@@ -226,8 +229,8 @@ proc window::compare {figure a b} {
     expr {$x < $y ? -1 : $x > $y ? 1 : 0}
 }
 
-# Candidates as rows of key, summary and eligibility, eligible ones first by
-# their smallest span, the rest by worst INL
+# Candidates as rows of key, summary and missing corners, eligible ones
+# first by their smallest span at the corners, the rest by worst INL
 proc window::rank {candidates corners limit low high} {
     set eligible {}
     set others {}
@@ -236,7 +239,7 @@ proc window::rank {candidates corners limit low high} {
         if {![dict size $results]} {
             continue
         }
-        set summary [summary $results]
+        set summary [summary $results $corners]
         set missing [lmap corner $corners {expr {[dict exists $results $corner] ? [continue] : $corner}}]
         set ok [expr {![llength $missing] && [dict get $summary inl_pct] <= $limit
                       && [dict get $summary f_min] >= $low && [dict get $summary f_max] <= $high}]
@@ -265,7 +268,7 @@ proc window::row {key summary note} {
 
 proc window::report {candidates corners limit low high pick} {
     lassign [rank $candidates $corners $limit $low $high] eligible others
-    puts [format "Candidates, INL at most %.2f%% and the ring within %.0f to %.0f MHz, largest smallest span first" \
+    puts [format "Candidates, INL at most %.2f%% and the ring within %.0f to %.0f MHz, largest smallest span at a corner first" \
         $limit [expr {$low / 1e6}] [expr {$high / 1e6}]]
     puts [format "%-7s %-6s %-6s %8s %8s %8s %8s  %s" vls/vdd leg weight inl_% fmin fmax span conditions]
     foreach row $eligible {

@@ -186,6 +186,11 @@ test summary-order {worst INL, lowest f_min, highest f_max, smallest span in eit
     list [window::summary [dict create x $a y $b z $c]] [window::summary [dict create z $c y $b x $a]]
 } -result [lrepeat 2 {inl_pct 0.7 f_min 120000000.0 f_max 260000000.0 f_span 10000000.0}]
 
+test summary-corners {a crossing counts for INL and window but not for the span} -body {
+    set results [dict create tt [result 0.3 200e6 250e6] ss_hot_lv [result 0.6 110e6 130e6]]
+    window::summary $results {tt ss_cold}
+} -result {inl_pct 0.6 f_min 110000000.0 f_max 250000000.0 f_span 50000000.0}
+
 proc candidates {} {
     dict create \
         {0.500 0.750 0.500} [dict create tt [result 0.4 150e6 190e6] ss_cold [result 0.6 110e6 140e6]] \
