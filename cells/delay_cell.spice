@@ -22,8 +22,8 @@ XMnp  outp inn  tailp vss sg13_lv_nmos w=6.6u l=0.13u as=2.244p ad=2.244p ps=13.
 * starving devices
 XMsn  tailn ctl vss   vss sg13_lv_nmos w=4u   l=2u    as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u   $ main, 2 um for a current law close to square and for matching
 XMsp  tailp ctl vss   vss sg13_lv_nmos w=4u   l=2u    as=1.36p  ad=1.36p  ps=8.68u  pd=8.68u
-XMln  tailn vls vss   vss sg13_lv_nmos w=3u   l=2u    as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u   $ leg, 0.75 of the main device
-XMlp  tailp vls vss   vss sg13_lv_nmos w=3u   l=2u    as=1.02p  ad=1.02p  ps=6.68u  pd=6.68u
+XMln  tailn vls vss   vss sg13_lv_nmos w=2u   l=2u    as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u   $ leg, half of the main device
+XMlp  tailp vls vss   vss sg13_lv_nmos w=2u   l=2u    as=0.68p  ad=0.68p  ps=4.68u  pd=4.68u
 
 * cross-coupling
 XMcn  outn outp vdd   vdd sg13_lv_pmos w=1.4u l=0.13u as=0.476p ad=0.476p ps=3.48u  pd=3.48u   $ sources more than a full tail, so the latched common mode is unstable
