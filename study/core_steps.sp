@@ -63,6 +63,7 @@ tran 40p 1060n
 set wr_singlescale
 set wr_vecnames
 wrdata steps.txt v(p0)
+rusage time
 .endc
 
 .end

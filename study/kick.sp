@@ -61,24 +61,25 @@ XCl15 p15 0 cparasitic c=27f
 
 .control
 * cases: node resistance and capacitance
-let rnodes = ( 1 12e3 12e3 12e3 )
-let cnodes = ( 1e-15 1e-15 0.5e-12 1e-12 )
+compose rnodes values 1 12e3 12e3 12e3
+compose cnodes values 1e-15 1e-15 0.5e-12 1e-12
 let case = 0
 while case < 4
-  let r = rnodes[case]
-  let c = cnodes[case]
-  alterparam rnode = $&r
-  alterparam cnode = $&c
+  let rvalue = rnodes[case]
+  let cvalue = cnodes[case]
+  alterparam rnode = $&rvalue
+  alterparam cnode = $&cvalue
   reset
   tran 40p 160n
   let mid = supply / 2
   meas tran first when v(p0)=$&mid rise=20
   meas tran last when v(p0)=$&mid rise=28
   let frequency = 8 / (last - first)
-  echo "CASE $&r $&c $&frequency"
+  echo "CASE $&rvalue $&cvalue $&frequency"
   destroy all
   let case = case + 1
 end
+rusage time
 .endc
 
 .end

@@ -286,13 +286,13 @@ proc main {arguments} {
         error "PDK_ROOT is not set"
     }
 
-    # cells as the candidates see them
-    set source [file join $root cells]
-    if {$cells ne {}} {
-        set source $cells
-    }
+    # cells as the candidates see them, a -cells copy ahead of cells/
     foreach name {ladder delay_cell phase_buffer core} {
-        set text($name) [slurp [file join $source $name.spice]]
+        set path [file join $root cells $name.spice]
+        if {$cells ne {} && [file exists [file join $cells $name.spice]]} {
+            set path [file join $cells $name.spice]
+        }
+        set text($name) [slurp $path]
     }
 
     # one run a candidate and condition, or a candidate, group and seed
