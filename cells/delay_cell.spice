@@ -9,11 +9,12 @@
 
 * The tail is kept well below what the inverters can carry. A tail near the
 * inverter current adds a fixed delay at the fast end, which bends the top of
-* the transfer down by several percent of span.
+* the transfer down by several percent of span. Every width is 0.85 of the
+* first cut's, which keeps the ring within 0.35 mW at mid-scale.
 
 .subckt delay_cell inp inn outp outn ctl vls vdd vss
 
-* inverters, every width 0.85 of the first cut to keep the ring within 0.35 mW
+* inverters
 XMpn  outn inp  vdd   vdd sg13_lv_pmos w=3.74u l=0.13u as=1.272p ad=1.272p ps=8.16u  pd=8.16u   $ unstarved rise
 XMpp  outp inn  vdd   vdd sg13_lv_pmos w=3.74u l=0.13u as=1.272p ad=1.272p ps=8.16u  pd=8.16u
 XMnn  outn inp  tailn vss sg13_lv_nmos w=5.61u l=0.13u as=1.907p ad=1.907p ps=11.9u  pd=11.9u  $ several times the tail, so the tail sets the fall
