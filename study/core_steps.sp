@@ -58,11 +58,12 @@ XCl15 p15 0 cparasitic c=27f
 .ic v(xcore.xring.a1)={vdd} v(xcore.xring.b1)=0 v(xcore.xring.a2)={vdd} v(xcore.xring.b2)=0
 
 .control
-save v(p0)
+save v(p0) v(xcore.vleg) v(vls)
 tran 40p 1060n
 set wr_singlescale
 set wr_vecnames
 wrdata steps.txt v(p0)
+wrdata legs.txt v(xcore.vleg) v(vls)
 rusage time
 .endc
 

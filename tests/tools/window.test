@@ -255,9 +255,9 @@ test ladder-odd {a weight that units cannot make is refused} -body {
     ladderVariant $ladder 0.4
 } -returnCodes error -result {top weight 0.4 is not 1/(1+n)}
 
-test leg-width {a leg of one half of the 4 um main device is 2 um wide} -body {
+test leg-width {a leg of one half of the 3.4 um main device is 1.7 um wide} -body {
     regexp -all -inline -line {^XMl[np].*pd=\S+} [legVariant $cell 0.5]
-} -match glob -result {{XMln *w=2.0u *l=2u*as=0.68p ad=0.68p*ps=4.68u pd=4.68u} {XMlp *w=2.0u *l=2u*as=0.68p ad=0.68p*ps=4.68u pd=4.68u}}
+} -match glob -result {{XMln *w=1.7u *l=2u*as=0.578p ad=0.578p*ps=4.08u pd=4.08u} {XMlp *w=1.7u *l=2u*as=0.578p ad=0.578p*ps=4.08u pd=4.08u}}
 
 test leg-missing {a cell without its legs is refused} -body {
     legVariant [regsub -all -line {^XMl[np].*$} $cell {}] 0.5
@@ -282,6 +282,22 @@ test header-mismatch {a seed selects the mismatch sections and sets the seed} -s
 } -cleanup {
     array set ::env $saved
 } -result {1 1 1 0}
+
+test main-seeds {mismatch runs without seeds are refused} -body {
+    main {-mismatch ladder -core 0.575,0.5,0.5 tt}
+} -returnCodes error -result {mismatch runs need -seeds}
+
+test main-group {an unknown mismatch group is refused} -body {
+    main {-mismatch buffers -seeds 1 -core 0.575,0.5,0.5 tt}
+} -returnCodes error -match glob -result {no mismatch group buffers*}
+
+test main-candidate {a candidate without its weight is refused} -body {
+    main [list -out [file join $scratch refused] -core 0.575,0.5 tt]
+} -returnCodes error -result {candidate '0.575,0.5' is not q,r,w}
+
+test main-deck {a study deck that does not exist is refused} -body {
+    main [list -out [file join $scratch refused] -deck none.sp tt]
+} -returnCodes error -result {no deck study/none.sp}
 
 # ----------------------------------------------------------------------------
 # Command line
