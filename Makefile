@@ -72,18 +72,24 @@ signoff: all
 # ----------------------------------------------------------------------------
 
 # Stepped runs of the whole core for each candidate (level select, leg
-# ratio, top weight) at the four corners, then the chosen one at the
-# crossings, and the table of doc/window_study.rst
+# ratio, top weight) at the four corners, the chosen one at the crossings and
+# with mismatch on one group of devices at a time, the control node and power
+# decks at tt, and the tables of doc/window_study.rst
 JOBS        ?= 2
 WINDOW_GRID := 0.5,0.75,0.5 0.525,0.625,0.5 0.55,0.5,0.5 0.55,0.625,0.5 \
-               0.575,0.5,0.5 0.6,0.375,0.5 0.6,0.5,0.5
-WINDOW_PICK := 0.55,0.5,0.5
+               0.575,0.5,0.5 0.6,0.375,0.5 0.6,0.5,0.5 0.575,0.5,0.667 0.525,0.625,0.667
+WINDOW_PICK := 0.575,0.5,0.5
 CROSSINGS   := ss_hot_lv ff_cold_lv ff_hot_lv ss_cold_hv ss_hot_hv ss_cold_bcs ff_cold_wcs
+STUDY       := tclsh study/run.tcl -jobs $(JOBS) -out $(BUILD)/window
 
 window:
-	tclsh study/run.tcl -jobs $(JOBS) -out $(BUILD)/window \
-	    $(addprefix -core ,$(WINDOW_GRID)) tt ss_cold ff_hot ff_cold
-	tclsh study/run.tcl -jobs $(JOBS) -out $(BUILD)/window -core $(WINDOW_PICK) $(CROSSINGS)
+	$(STUDY) $(addprefix -core ,$(WINDOW_GRID)) tt ss_cold ff_hot ff_cold
+	$(STUDY) -core $(WINDOW_PICK) $(CROSSINGS)
+	$(STUDY) -mismatch "ladder starve stage phase" -seeds "1 2 3" -core $(WINDOW_PICK) tt
+	$(STUDY) -deck kick.sp tt
+	$(STUDY) -deck ring_power.sp tt
+	grep -h -E '^(CASE|ring_mw|phase_mw|ring_mhz)' $(BUILD)/window/kick_tt/kick.log \
+	    $(BUILD)/window/ring_power_tt/ring_power.log
 	tclsh tools/window.tcl $(BUILD)/window -pick $(WINDOW_PICK)
 
 clean:
