@@ -23,7 +23,7 @@ Xring   ctl1 ctl2 ctl3 ctl4 ctl5 ctl6 ctl7 ctl8 vleg
 +       p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 vdd vss ring
 
 * leg gate filter
-XRg   vls  vleg vss rppd w=1u l=77u b=0    $ one unit, about 60 ns with Cg and the sixteen leg gates
+XRg   vls  vleg vss rppd w=1u l=77u b=0    $ one unit, about 45 ns with Cg and the sixteen leg gates
 XCg   vleg vss  cap_cmim w=26u l=26u       $ 1 pF, 5 MHz corner with the unit
 
 * ladder nodes
