@@ -5,11 +5,15 @@ ring frequency of the core alone at both ends of the input range
 * ============================================================================
 
 .include ../cells/core.spice
+.include ../cells/divider.spice
 
-* ratio of cells/divider.spice
 .param vdd=1.2 ratio=0.5
 
 VDD   vdd  0 {vdd}
+
+* The level source takes its ratio from an operating point of the divider
+* cell before the run, so the bench follows every change of the divider.
+Xdivider vdd 0 tap divider
 
 * ----------------------------------------------------------------------------
 * Inputs
@@ -82,16 +86,30 @@ XCd15 p15 0 cparasitic c=2f
 * 0.3 VDD until 200 ns, 0.7 VDD after. Each end is measured over the periods
 * that follow 80 ns of settling, four periods at each.
 .options method=trap reltol=3e-4
-.save v(p0)
-.tran 50p 340n
+.save v(p0) v(tap) v(vdd)
 
-.meas tran low_period  trig v(p0) val='0.5*vdd' td=120n rise=1 targ v(p0) val='0.5*vdd' td=120n rise=5
-.meas tran high_period trig v(p0) val='0.5*vdd' td=280n rise=1 targ v(p0) val='0.5*vdd' td=280n rise=5
-.meas tran f_min_mhz   param='4 / low_period / 1e6'
-.meas tran f_max_mhz   param='4 / high_period / 1e6'
-
+* The measures run in the control section, because ngspice in batch mode
+* repeats netlist measures after the last command and fails on the second
+* pass once the deck has been reset.
 .control
 set num_threads=1
+
+* level ratio of the divider
+op
+let ratio = v(tap) / v(vdd)
+echo level_ratio = $&ratio
+alterparam ratio = $&ratio
+reset
+
+* both ends of the range
+tran 50p 340n
+let half = v(vdd)[0] / 2
+meas tran low_period  trig v(p0) val=$&half td=120n rise=1 targ v(p0) val=$&half td=120n rise=5
+meas tran high_period trig v(p0) val=$&half td=280n rise=1 targ v(p0) val=$&half td=280n rise=5
+let f_min_mhz = 4 / low_period / 1e6
+let f_max_mhz = 4 / high_period / 1e6
+echo f_min_mhz = $&f_min_mhz
+echo f_max_mhz = $&f_max_mhz
 .endc
 
 .end
