@@ -10,11 +10,11 @@
 # width and length in um. The p half of the delay cell mirrors the n half.
 #          kind   w      l      fingers
 set mos {
-    Mpn    pmos   4.4    0.13   2
-    Mcn    pmos   1.4    0.13   1
-    Mnn    nmos   6.6    0.13   2
-    Msn    nmos   4.0    2.0    1
-    Mln    nmos   3.0    2.0    1
+    Mpn    pmos   3.74   0.13   2
+    Mcn    pmos   1.19   0.13   1
+    Mnn    nmos   5.61   0.13   2
+    Msn    nmos   3.4    2.0    1
+    Mln    nmos   1.7    2.0    1
     Mp1    pmos   0.3    0.13   1
     Mn1    nmos   0.15   0.13   1
     Mp2    pmos   1.2    0.13   1
@@ -25,18 +25,20 @@ set mos {
 set unit_w 1.0
 set unit_l 77.0
 
-# cmim of cells/core.spice, top plate net first
-#          net    w      l
-set caps {
-    Cg     vleg   26.0   26.0
-    C8     ctl8   18.0   18.0
-    C7     ctl7   18.0   18.0
+# cmim of cells/core.spice, square, side in um, and their places in rows
+# from the bottom up by the net of the top plate
+set node_side 18.0
+set leg_side  26.0
+set cap_rows {
+    {ctl1 ctl2 ctl3}
+    {ctl4 ctl5 ctl6}
+    {ctl7 ctl8 vleg}
 }
 
 # Unit row from left to right, with the nets at the top and bottom ends. The
-# two units of each 2R lie mirrored about the middle of the ladder, so both
-# share one centroid, and the series units fill the middle. The dummies end
-# on vls at both ends.
+# two units of each 2R lie mirrored about the middle of the row, so both
+# share one centroid, and the series units and the leg filter's unit fill the
+# middle. The dummies end on vls at both ends.
 #          top    bottom
 set row {
     dummy  vls    vls
@@ -53,6 +55,7 @@ set row {
     Rc7    ctl7   ctl8
     Rc6    ctl7   ctl6
     Rc5    ctl5   ctl6
+    Rg     vls    vleg
     Rc4    ctl5   ctl4
     Rc3    ctl3   ctl4
     Rc2    ctl3   ctl2
@@ -67,11 +70,6 @@ set row {
     Rs1b   vls    s1
     Rt1b   vls    t1
     dummy  vls    vls
-    Rg1    vls    g1
-    Rg2    g2     g1
-    Rg3    g2     g3
-    Rg4    g4     g3
-    Rg5    g4     vleg
 }
 
 # Tracks above the row (outwards) and below it, down to the ring
@@ -301,12 +299,12 @@ load unit
 select top cell
 set unit_box [box values]
 
-foreach {name net w l} $caps {
-    generate $name cap_cmim [dict create w $w l $l doports 0]
-    load $name
+foreach {cell side} [list node_cap $node_side leg_cap $leg_side] {
+    generate $cell cap_cmim [dict create w $side l $side doports 0]
+    load $cell
     select top cell
-    set cap_box($name) [box values]
-    set cap_top($name) [extent $name m6]
+    set cap_box($cell) [box values]
+    set cap_plate($cell) [extent $cell m6]
 }
 
 # ----------------------------------------------------------------------------
@@ -652,7 +650,7 @@ property MASKHINTS_EXTBLOCK [join [list \
     [snap [expr {$first_unit - $unit_w / 2.0 - 0.18}]] [snap [expr {$unit_y + $uy1 - 0.18}]] \
     [snap [expr {$last_unit + $unit_w / 2.0 + 0.18}]] [snap [expr {$unit_y + $uy2 + 0.18}]]]]
 
-# unit ends: a stub to the net's track, or a strap between two neighbours
+# unit ends, each with a stub to its net's track
 set head(top)    [expr {$unit_y + $uy2 - 0.185}]
 set head(bottom) [expr {$unit_y + $uy1 + 0.185}]
 foreach key [lsort [array names ends]] {
@@ -663,8 +661,7 @@ foreach key [lsort [array names ends]] {
     } elseif {$side eq "bottom" && [info exists low($net)]} {
         set target $low($net)
     } else {
-        hwire m2 0.37 $head($side) [lindex $xs 0] [lindex $xs end]
-        continue
+        error "no track for $net on the $side side of the ladder"
     }
     foreach x $xs {
         vwire m2 $wire_width $x $head($side) $target
@@ -765,37 +762,98 @@ foreach stage $order {
     lappend span(bottom,vleg) $x
 }
 
-# decoupling right of the ladder, top plates down to their tracks through an
-# island of Metal5, bottom plates to vss
-set x [expr {$ladder_x1 + 3.0}]
-foreach {name net w l} $caps {
-    lassign $cap_box($name) cx1 cy1 cx2 cy2
-    lassign $cap_top($name) tx1 ty1 tx2 ty2
-    set bottom [expr {$ladder_y0 + 4.0}]
-    box values [snap $x] [snap $bottom] [snap $x] [snap $bottom]
-    getcell $name
-    set centre [expr {$x - $cx1}]
-    set plate [expr {$bottom - $cy1}]
-    set island [expr {$bottom - 2.0}]
-    rect m6 [expr {$centre - 1.0}] [expr {$plate + $ty1 + 0.5}] [expr {$centre + 1.0}] [expr {$island - 0.8}]
-    rect m5 [expr {$centre - 0.8}] [expr {$island - 1.6}] [expr {$centre + 0.8}] [expr {$island + 0.6}]
-    square via5 $centre $island 0.32
-    set y [expr {$island - 1.1}]
-    square via4 $centre $y 0.1
-    stack $centre $y 4 4
-    vwire m4 $wire_width $centre $y $low($net)
-    stack $centre $low($net) 3 4
-    lappend span(bottom,$net) $centre
+# Decoupling right of the ladder. Every top plate leaves at its lower left
+# corner on TopMetal1 for an island of Metal5, and comes down in Metal4 to
+# its track. Each row stands one drop pitch left of the row below, so that
+# the drops of the upper rows pass the rows below on their left. The bottom
+# plates of each column join in Metal5, and the lower row takes them to vss.
+set cap_pitch  24.0
+set row_gap    4.4
+set drop_pitch 1.2
 
-    set tab [expr {$x + 1.0}]
-    rect m5 [expr {$tab - 0.5}] [expr {$bottom - 1.2}] [expr {$tab + 0.5}] [expr {$bottom + 0.1}]
-    set y [expr {$bottom - 0.8}]
-    square via4 $tab $y 0.1
-    stack $tab $y 4 4
-    vwire m4 $wire_width $tab $y $low(vss)
-    stack $tab $low(vss) 3 4
-    lappend span(bottom,vss) $tab
-    set x [expr {$x + ($cx2 - $cx1) + 1.5}]
+proc cap_corner {cell left bottom net} {
+    global cap_box cap_plate wire_width low span
+    lassign $cap_box($cell) cx1 cy1 cx2 cy2
+    lassign $cap_plate($cell) tx1 ty1 tx2 ty2
+    box values [snap $left] [snap $bottom] [snap $left] [snap $bottom]
+    getcell $cell
+    set x [expr {$left - 1.4}]
+    set y [expr {$bottom - 2.0}]
+    rect m6 [expr {$x - 0.8}] [expr {$y - 0.8}] \
+        [expr {$left - $cx1 + $tx1 + 2.0}] [expr {$bottom - $cy1 + $ty1 + 0.5}]
+    rect m5 [expr {$x - 0.8}] [expr {$y - 1.6}] [expr {$x + 0.8}] [expr {$y + 0.6}]
+    square via5 $x $y 0.32
+    set y [expr {$y - 1.1}]
+    square via4 $x $y 0.1
+    stack $x $y 4 4
+    vwire m4 $wire_width $x $y $low($net)
+    stack $x $low($net) 3 4
+    lappend span(bottom,$net) $x
+    return $x
+}
+
+# Drops and slice risers share the channel, so the block moves right until
+# no drop comes near a riser.
+set risers [list [expr {$ladder_x1 - 0.6}]]
+foreach stage $order {
+    lappend risers [expr {$slice_x($stage) + $riser(ctl)}] [expr {$slice_x($stage) + $riser(leg)}]
+}
+proc clear_of {xs risers} {
+    foreach x $xs {
+        foreach riser $risers {
+            if {abs($x - $riser) < 0.9} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+set node_width [expr {[lindex $cap_box(node_cap) 2] - [lindex $cap_box(node_cap) 0]}]
+set cap_x [expr {$ladder_x1 + 5.0}]
+while 1 {
+    set drops {}
+    for {set r 0} {$r < [llength $cap_rows]} {incr r} {
+        for {set c 0} {$c < [llength [lindex $cap_rows $r]]} {incr c} {
+            lappend drops [expr {$cap_x + $c * $cap_pitch - $r * $drop_pitch - 1.4}]
+        }
+    }
+    for {set c 0} {$c < [llength [lindex $cap_rows 0]]} {incr c} {
+        lappend drops [expr {$cap_x + $c * $cap_pitch + $node_width - 1.5}]
+    }
+    if {[clear_of $drops $risers]} {
+        break
+    }
+    set cap_x [expr {$cap_x + 0.2}]
+}
+
+set bottom [expr {$ladder_y0 + 4.0}]
+for {set r 0} {$r < [llength $cap_rows]} {incr r} {
+    set c 0
+    foreach net [lindex $cap_rows $r] {
+        set cell [expr {$net eq "vleg" ? "leg_cap" : "node_cap"}]
+        lassign $cap_box($cell) cx1 cy1 cx2 cy2
+        set left [expr {$cap_x + $c * $cap_pitch - $r * $drop_pitch}]
+        cap_corner $cell $left $bottom $net
+        set plate_right($r,$c) [expr {$left + $cx2 - $cx1}]
+        set plate_top($r,$c) [expr {$bottom + $cy2 - $cy1}]
+
+        # bottom plate to vss, or to the plate below
+        if {$r == 0} {
+            set x [expr {$plate_right($r,$c) - 1.5}]
+            rect m5 [expr {$x - 0.5}] [expr {$bottom - 1.2}] [expr {$x + 0.5}] [expr {$bottom + 0.1}]
+            set y [expr {$bottom - 0.8}]
+            square via4 $x $y 0.1
+            stack $x $y 4 4
+            vwire m4 $wire_width $x $y $low(vss)
+            stack $x $low(vss) 3 4
+            lappend span(bottom,vss) $x
+        } else {
+            set x [expr {$plate_right(0,$c) - 3.0}]
+            rect m5 [expr {$x - 0.5}] [expr {$plate_top([expr {$r - 1}],$c) - 0.1}] [expr {$x + 0.5}] [expr {$bottom + 0.1}]
+        }
+        incr c
+    }
+    set bottom [expr {$plate_top($r,0) + $row_gap}]
 }
 
 # ladder ring to vss
