@@ -92,7 +92,7 @@ set unit_space  0.48   ;# rppd spacing of the kit's arrays
 set column_gap  0.6
 set slice_edge  0.5
 set track_pitch 0.5
-set lane_pitch  0.7
+set lane_pitch  1.8
 set track_width 0.2
 set chan_pitch  0.6
 set chan_width  0.3
@@ -218,13 +218,17 @@ proc extent {cell layers} {
 }
 
 # A transistor with its gate contacts on one side, and its outline: contact
-# columns and gate pads in the cell's own coordinates
+# columns and gate pads in the cell's own coordinates. The generator puts its
+# drain on the outer columns. A device of two fingers is used the other way
+# round, so that its drain is the one middle column and carries the Via1.
 proc transistor {cell kind w l fingers gate} {
     global shape
+    set inner [expr {$fingers % 2 == 0}]
     generate $cell sg13_lv_$kind [dict create \
         w [snap [expr {$w / $fingers}]] l $l nf $fingers \
         topc [expr {$gate eq "top"}] botc [expr {$gate eq "bottom"}] \
-        viagate 0 viasrc 0 conn_gates [expr {$fingers > 1}] doports 0]
+        viagate 0 viasrc [expr {$inner ? 100 : 0}] viadrn [expr {$inner ? 0 : 100}] \
+        conn_gates [expr {$fingers > 1}] doports 0]
     load $cell
     select top cell
     set bbox [box values]
@@ -256,7 +260,7 @@ proc place {cell x y end {orient 0}} {
     set columns {}
     for {set i 0} {$i <= $fingers} {incr i} {
         set u [expr {$cx1 + 0.08 + $i * $step}]
-        lappend columns [list [expr {$origin + $flip * $u}] [expr {$i % 2 ? "S" : "D"}]]
+        lappend columns [list [expr {$origin + $flip * $u}] [expr {($i + $fingers) % 2 ? "D" : "S"}]]
     }
     return [dict create columns $columns \
         bottom [expr {$cy1 + $shift}] top [expr {$cy2 + $shift}] \
@@ -402,7 +406,8 @@ foreach net {outp mid in outn} {
 }
 set gap_high [expr {$local_y(outn) + 0.5}]
 
-# Metal5 lanes of the ring over the middle of the gap
+# Metal5 lanes of the ring, centred on the gap and spread over rows A and B.
+# At a closer pitch each lane couples its node to the lanes beside it.
 set lane_y {}
 for {set i 0} {$i < 8} {incr i} {
     lappend lane_y [expr {($gap_low + $gap_high) / 2.0 + ($i - 3.5) * $lane_pitch}]
@@ -483,14 +488,26 @@ foreach {pair main leg} {Mnn Msn Mln Mnp Msp Mlp} {
 
 # Links from a device of row A to its partner in row B, or, for a device
 # with no partner, up to a track. Gate links run in Metal1 over the first
-# source column, which leaves the device through its other end.
+# source column, which leaves the device through its other end, and reach
+# the gate pads in short stubs. They keep off the drain column, whose Metal2
+# link crosses the same gap.
+proc gate_stub {x gate device} {
+    rect m1 [expr {min($x, $gate) - 0.13}] [dict get $device pad_low] \
+        [expr {max($x, $gate) + 0.13}] [dict get $device pad_high]
+}
+
 proc gate_link {upper to} {
     global device local_y
     set x [lindex [columns_of $device($upper) S] 0]
     set gate [dict get $device($upper) gate_x]
-    set y2 [expr {[info exists local_y($to)] ? $local_y($to) + 0.3 : [dict get $device($to) pad_high]}]
-    rect m1 [expr {min($x, $gate) - 0.13}] [dict get $device($upper) pad_low] \
-        [expr {max($x, $gate) + 0.13}] $y2
+    gate_stub $x $gate $device($upper)
+    if {[info exists local_y($to)]} {
+        set y2 [expr {$local_y($to) + 0.3}]
+    } else {
+        set y2 [dict get $device($to) pad_high]
+        gate_stub $x [dict get $device($to) gate_x] $device($to)
+    }
+    rect m1 [expr {$x - 0.13}] [dict get $device($upper) pad_low] [expr {$x + 0.13}] $y2
     return $x
 }
 
@@ -545,9 +562,11 @@ set drain(b1)   [drain_link Mp1b Mn1b]
 set drain(a2)   [drain_link Mp2a Mn2a]
 set drain(b2)   [drain_link Mp2b Mn2b]
 
-# ring nodes, with a free place for the jog to the lanes
-set jog(outn) [expr {([lindex $centres 2] + [lindex $centres 3]) / 2.0}]
-set jog(outp) [expr {([lindex $centres 4] + [lindex $centres 5]) / 2.0}]
+# Ring nodes. Both jogs to the lanes leave from the middle of the slice,
+# between the drain links of the input pair, where no gate link runs. The b
+# lanes lie above the gap and the a lanes below it, so the two jogs part.
+set jog(outn) [expr {([lindex $centres 3] + [lindex $centres 4]) / 2.0}]
+set jog(outp) $jog(outn)
 foreach {net cross buffer} {outn cp b1 outp cn a1} {
     foreach x $drain($net) {
         drain_tap $x $local_y($net)
