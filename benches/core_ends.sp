@@ -110,6 +110,7 @@ let f_min_mhz = 4 / low_period / 1e6
 let f_max_mhz = 4 / high_period / 1e6
 echo f_min_mhz = $&f_min_mhz
 echo f_max_mhz = $&f_max_mhz
+rusage time
 .endc
 
 .end

@@ -789,14 +789,21 @@ foreach stage $order {
 set cap_pitch  24.0
 set row_gap    4.4
 set drop_pitch 1.2
+set drop_inset 1.4
+set tab_inset  1.5
+
+proc cap_left {row column} {
+    global cap_x cap_pitch drop_pitch
+    return [expr {$cap_x + $column * $cap_pitch - $row * $drop_pitch}]
+}
 
 proc cap_corner {cell left bottom net} {
-    global cap_box cap_plate wire_width low span
+    global cap_box cap_plate wire_width low span drop_inset
     lassign $cap_box($cell) cx1 cy1 cx2 cy2
     lassign $cap_plate($cell) tx1 ty1 tx2 ty2
     box values [snap $left] [snap $bottom] [snap $left] [snap $bottom]
     getcell $cell
-    set x [expr {$left - 1.4}]
+    set x [expr {$left - $drop_inset}]
     set y [expr {$bottom - 2.0}]
     rect m6 [expr {$x - 0.8}] [expr {$y - 0.8}] \
         [expr {$left - $cx1 + $tx1 + 2.0}] [expr {$bottom - $cy1 + $ty1 + 0.5}]
@@ -808,11 +815,10 @@ proc cap_corner {cell left bottom net} {
     vwire m4 $wire_width $x $y $low($net)
     stack $x $low($net) 3 4
     lappend span(bottom,$net) $x
-    return $x
 }
 
 # Drops and slice risers share the channel, so the block moves right until
-# no drop comes near a riser.
+# no drop comes near a riser or the ladder's tie to vss.
 set risers [list [expr {$ladder_x1 - 0.6}]]
 foreach stage $order {
     lappend risers [expr {$slice_x($stage) + $riser(ctl)}] [expr {$slice_x($stage) + $riser(leg)}]
@@ -833,11 +839,11 @@ while 1 {
     set drops {}
     for {set r 0} {$r < [llength $cap_rows]} {incr r} {
         for {set c 0} {$c < [llength [lindex $cap_rows $r]]} {incr c} {
-            lappend drops [expr {$cap_x + $c * $cap_pitch - $r * $drop_pitch - 1.4}]
+            lappend drops [expr {[cap_left $r $c] - $drop_inset}]
         }
     }
     for {set c 0} {$c < [llength [lindex $cap_rows 0]]} {incr c} {
-        lappend drops [expr {$cap_x + $c * $cap_pitch + $node_width - 1.5}]
+        lappend drops [expr {[cap_left 0 $c] + $node_width - $tab_inset}]
     }
     if {[clear_of $drops $risers]} {
         break
@@ -851,14 +857,14 @@ for {set r 0} {$r < [llength $cap_rows]} {incr r} {
     foreach net [lindex $cap_rows $r] {
         set cell [expr {$net eq "vleg" ? "leg_cap" : "node_cap"}]
         lassign $cap_box($cell) cx1 cy1 cx2 cy2
-        set left [expr {$cap_x + $c * $cap_pitch - $r * $drop_pitch}]
+        set left [cap_left $r $c]
         cap_corner $cell $left $bottom $net
         set plate_right($r,$c) [expr {$left + $cx2 - $cx1}]
         set plate_top($r,$c) [expr {$bottom + $cy2 - $cy1}]
 
         # bottom plate to vss, or to the plate below
         if {$r == 0} {
-            set x [expr {$plate_right($r,$c) - 1.5}]
+            set x [expr {$plate_right($r,$c) - $tab_inset}]
             rect m5 [expr {$x - 0.5}] [expr {$bottom - 1.2}] [expr {$x + 0.5}] [expr {$bottom + 0.1}]
             set y [expr {$bottom - 0.8}]
             square via4 $x $y 0.1
