@@ -21,39 +21,38 @@ in the script.
    :width: 100%
 
 The picture is made by ``layout/picture.py`` from ``build/layout/core.gds``.
-The core measures 126.2 um by 117.5 um, or 0.0148 mm2. Its parts are placed
+The core measures 135.1 um by 116.1 um, or 0.0157 mm2. Its parts are placed
 as the following table gives.
 
 =======================  ========================  ==============================
 Part                     Size (um)                 Place
 =======================  ========================  ==============================
-Ladder and leg filter    51.0 by 80.5              upper left, in a p-tap ring
-Decoupling (Cg, C8, C7)  27.2, 19.2 and 19.2       right of the ladder
-                         square
+Ladder and leg filter    44.4 by 79.9              upper left, in a p-tap ring
+Decoupling               three rows of three,      right of the ladder
+                         19.2 and 27.2 square
 Control channel          16 tracks, 9.0 high       under the ladder and the caps
-Ring                     106.3 by 20.3, eight      bottom, in a p-tap ring
-                         slices of 13.0 by 17.9
+Ring                     105.7 by 18.3, eight      bottom, in a p-tap ring
+                         slices of 13.0 by 16.5
 =======================  ========================  ==============================
 
 2. Ladder
 =========
 
-The 26 units of the ladder and the 5 units of the leg filter are rppd of
+The 26 units of the ladder and the one unit of the leg filter are rppd of
 1 um by 77 um, bar contacts off, in one row at the pitch of the kit's arrays
-(1.48 um). The row runs from left to right as a dummy, the 26 ladder units,
-a second dummy and the leg filter. The two units of every 2R lie mirrored
-about the middle of the ladder, so that each 2R has its centroid there, and
-the eight series units fill the middle. A linear gradient along the row then
-leaves every 2R at exactly two units, and the series units, all within four
-pitches of the middle, see little of it. Both dummies end on vls at both
-ends.
+(1.48 um), with a dummy at each end. The two units of every 2R lie mirrored
+about the middle of the row, so that each 2R has its centroid there. The
+eight series units and the leg filter's unit fill the middle, the leg unit
+exactly at the centre with four series units on each side. A linear gradient
+along the row then leaves every 2R at exactly two units, and the series
+units, all within four pitches of the middle, see little of it. Both dummies
+end on vls at both ends.
 
-Each unit ends on one net at each end. A net that ends on many units runs on
-a Metal3 track above or below the row, and each unit reaches it with a
-Metal2 stub. The controls ctl1, ctl3, ctl5 and ctl7, which end only above the
-row, and vls, which ends on both sides, come down to the control channel
-through a column of Metal4 left of the row. The middle nodes of the leg
-filter join neighbouring units at their heads.
+Each unit ends on one net at each end, and every net runs on a Metal3 track
+above or below the row, which each unit reaches with a Metal2 stub. The
+controls ctl1, ctl3, ctl5 and ctl7, which end above the row, and vls, which
+ends on both sides, come down to the control channel through a column of
+Metal4 left of the row.
 
 Magic writes rppd without the EXTBlock layer, so the script gives the core
 cell one EXTBlock rectangle over the whole row as a mask hint. Blocks over
@@ -69,34 +68,47 @@ has three rows of devices. Row A holds every pmos with its gates up, row B
 the short nmos with their gates down, and row C the main and leg starving
 devices. Each inverter's pmos stands over its nmos, so its gates and drains
 meet across the gap between rows A and B in straight Metal1 and Metal2
-links, and rows A and B line up their gate ends on that gap. Sources run to
-the vdd rail under row A and to the vss rail between rows B and C in Metal1.
-The tails join on a Metal2 bar over the vss rail.
+links. Sources run to the vdd rail under row A and to the vss rail between
+rows B and C in Metal1. The tails join on a Metal2 bar over the vss rail.
 
-The ring order along the row is 1, 8, 2, 7, 3, 6, 4, 5, so every stage
-drives a stage at most two slices away. Each ring node leaves its slice on a
-Metal3 track of the gap and runs on a Metal5 lane over the gap to the next
-stage. The a nodes use the lower four lanes and the b nodes the upper four,
-so no node runs beside its complement. Every lane is drawn two slices long,
-including those of the two stages that drive their neighbour, so that every
-ring node carries the same wire. The control and leg gates of each slice
-rise in Metal4 to the top control track and to the leg track of the
-channel, which gives every stage the same wire on its control node.
+The devices of the input pair have two fingers. They are drawn with the
+drain on the one middle column and the sources outside, so each ring node
+carries one drain column and one Metal2 link for each of these devices, and
+the gate links run in Metal1 over an outer source column, clear of the
+drain link. The order of the ring along the row is 1, 8, 2, 7, 3, 6, 4, 5,
+so every stage drives a stage at most two slices away. Each ring node leaves
+its slice on a Metal3 track of the gap and runs on a Metal5 lane to the next
+stage. Both jogs to the lanes leave from the middle of the slice, between
+the drain links of the input pair. The a nodes use the four lanes below the
+middle of the gap and the b nodes the four above it, at a pitch of 1.8 um,
+so no node runs beside its complement and no lane runs within 1.6 um of
+another. Every lane is drawn two slices long, including those of the two
+stages that drive their neighbour, so that every ring node carries the same
+wire. The control and leg gates of each slice rise in Metal4 to the top
+control track and to the leg track of the channel, which gives every stage
+the same wire on its control node.
 
-The extraction gives the ring nodes 11.6 to 14.4 fF of wiring, 13.5 fF on
-average, of which 2.1 fF couples each node to its complement. The controls
-carry 15 to 70 fF, the odd ones more because of their column. These figures
-are the sums of the capacitances on each net in
-``build/extracted/core.spice`` from ``signoff extract signoff/core.toml
-core``.
+The extraction gives the ring nodes 9.1 to 10.2 fF of wiring, 9.7 fF on
+average, of which 0.93 fF couples each node to its complement. The two nodes
+of a stage together carry 18.9 to 19.6 fF. The controls carry 32 to 84 fF
+besides their capacitors, the odd ones more because of their column. These
+figures are the sums of the capacitances on each net in
+``build/signoff/core/netlists/core.spice`` from ``signoff run
+signoff/core.toml``.
 
 4. Decoupling and supplies
 ==========================
 
-Cg (26 um square, 1 pF) and C8 and C7 (18 um square, 0.5 pF each) stand in a
-row right of the ladder. Each top plate leaves on TopMetal1 for an island of
-Metal5 under the cap and comes down in Metal4 to its track. Each bottom plate
-reaches the vss track through a tab of Metal5.
+The eight node capacitors (18 um square, 0.5 pF) and the leg capacitor
+(26 um square, 1 pF) stand in three rows of three right of the ladder, with
+ctl1 to ctl3 in the lower row, ctl4 to ctl6 in the middle and ctl7, ctl8
+and vleg at the top. Every capacitor is wired alike. Its top plate leaves at
+the lower left corner on TopMetal1 for an island of Metal5 and comes down in
+Metal4 to its track in the control channel. Each row stands 1.2 um left of
+the row below, so that the drops of the upper rows pass the rows below on
+their left. The bottom plates of each column join in Metal5, and the lower
+row takes them to the vss track. The block stands as far left as the slice
+risers allow, since its drops share the channel with them.
 
 The ladder and the ring each sit in a ring of p taps tied to vss. The vss
 rails of the slices run into the ring's sides, and the vss track of the
@@ -124,30 +136,36 @@ vleg          Metal3     left end of its track in the control channel
 6. Verification
 ===============
 
-``signoff run signoff/core.toml`` finds no error in the kit's KLayout DRC
-deck, matches the layout to ``cells/core.spice`` in LVS (178 devices and 20
-ports), and extracts the capacitances that every core row simulates. Density
-and antenna rules are not run on the core. The planted fault
-``tests/faults/ladder_unit_left_out.patch`` leaves one series unit out of the
-row, and LVS fails on it.
+``signoff run signoff/core.toml -j 2`` finds no error in the kit's KLayout
+DRC deck, matches the layout to ``cells/core.spice`` in LVS (180 devices and
+20 ports), and extracts 945 fF of wiring, which every core row simulates.
+Density and antenna rules are not run on the core. The planted fault
+``tests/faults/ladder_unit_left_out.patch`` leaves the series unit between
+ctl5 and ctl4 out of the row, and LVS fails on it.
 
 The same run gives the core's frequency at both ends of the input range from
-``benches/core_ends.sp``, which feeds the core alone through 5 kOhm in
-parallel with 50 uH in place of each buffer. The following table compares it
-with the schematic run at each corner (``signoff sim signoff/core.toml
-core_ends --corner C --samples 0 --schematic``). The schematic carries no
-wire loads.
+``benches/core_ends.sp``. The bench feeds the core alone through 5 kOhm in
+parallel with 50 uH in place of each buffer. Its level source takes the
+ratio of V_LS to VDD from an operating point of ``cells/divider.spice``
+before the run (0.575), so the divider's 41 devices stand in the deck
+beside the drawn core. The following table compares the extracted core with
+the schematic at each corner (``signoff sim signoff/core.toml core_ends
+--corner C --samples 0 --schematic``). The schematic carries no wire loads.
 
 =========  ===================  ===================  ===================  ===================
 Corner     f_min extracted      f_max extracted      f_min schematic      f_max schematic
            (MHz)                (MHz)                (MHz)                (MHz)
 =========  ===================  ===================  ===================  ===================
-tt         175.6                216.3                202.0                248.1
-ss_cold    96.2                 127.3                115.8                152.6
-ff_hot     210.4                242.2                232.8                267.5
-ff_cold    341.0                425.8                380.1                472.0
+tt         234.5                305.6                235.2                298.2
+ss_cold    148.5                203.2                155.4                209.3
+ff_hot     245.2                290.7                242.4                283.6
+ff_cold    459.5                612.4                442.8                572.2
 =========  ===================  ===================  ===================  ===================
 
-The drawing takes 10 to 17% off the ring frequency. At ss_cold the extracted
-core runs at 96.2 MHz at 0.3 VDD, under the 100 MHz of row ``core_f_min``,
-which stays pending.
+The drawn core runs 4.4% slower than the schematic at the bottom of the
+range at ss_cold and up to 7% faster at ff_cold. The schematic gives each
+device of the input pair the drain of a single finger, while the drawn pair
+shares one middle drain between its two fingers, about 56% of that area.
+The smaller junction offsets the wiring, and more than offsets it at the
+fast corners. Row ``core_f_min`` is met at every corner, with 148.5 MHz at
+ss_cold against 100 MHz.
