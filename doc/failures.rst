@@ -39,15 +39,16 @@ its cause and its fix.
      - Nulling resistor from 10 to 30 kOhm, which moves the zero near
        35 MHz. The margin is now at least 60.8 degrees at every corner and
        input level in the loop bench
-   * - No operating point of the channel at ss_cold: dynamic gmin, true gmin
-       and source stepping all failed, and the transient fallback stalled on
-       the ring
-     - The bias and the two buffers together are too hard a start for
-       Newton at -40 C, although each converges alone
-     - The benches start Newton from the working point: the loop bench
-       through nodesets that follow the input level, the transient benches
-       by holding the front-end nodes for the operating point only. The
-       circuit was not changed for it
+   * - No operating point of the channel at ss_cold: dynamic gmin, true
+       gmin and source stepping all failed, and the transient fallback
+       stalled on the ring
+     - The start-up leg's pull-up of about 0.4 uA is a fold for gmin
+       stepping, and source stepping passes through the bias's own state at
+       low supply
+     - The benches give Newton nodesets near the working point and hold no
+       node. A slow sweep of both supplies up and down at every corner
+       (make bias_states) shows one DC state from 3.0 to 3.6 V, so the
+       circuit was not changed
    * - Buffer start-up leg drew 1.0 to 1.8 uA after start-up
      - The 0.5/40 um pull-up of the start-up leg was too strong
      - Pull-up lengthened to 0.5/100 um, 0.42 to 0.72 uA, with start-up
@@ -57,6 +58,23 @@ its cause and its fix.
      - The pair's weak-inversion gm falls with temperature, and the second
        stage has least current at the top
      - Miller capacitor 0.18 pF reduced to 0.15 pF, now 11.7 MHz
+   * - The ring ran about 16% faster with bare ladder nodes than with stiff
+       controls
+     - A starving gate on a ladder node of 10 to 13 kOhm follows its drain
+       through the channel capacitance
+     - A 0.5 pF cmim on every ladder node, which leaves 3.2%
+   * - vleg lagged the input steps by up to 0.5 mV behind the 100 kOhm leg
+       filter, 0.08% of span of INL
+     - The mean gate charge of the legs moves with the ring frequency and
+       relaxed with about 150 ns
+     - One 20 kOhm unit, about 45 ns
+   * - Ring power 0.392 mW against 0.35 mW at mid-scale
+     - V_LS at 0.575 VDD raised the mid-scale frequency to 256 MHz
+     - Every stage width scaled to 0.85, giving 0.328 mW
+   * - A top ladder weight of 2/3 gave 0.91% INL at ff, -40 C and 1.08 V
+     - More of the input reaches the ring and deepens the upward bow when
+       fast and cold
+     - Top weight kept at 1/2
 
 2. Logic
 ========
@@ -90,6 +108,14 @@ its cause and its fix.
      - It does not read the kit's subcircuit order
      - ``tools/verilog_spice.tcl`` writes pins in the order of the kit's
        ``.subckt`` lines, with a test against that file
+   * - code_valid flagged code 0 valid while the ring was silent or still
+       held in its own reset
+     - The flag followed neither the ring-side reset nor the movement of
+       the total
+     - The flag waits for the ring-side reset seen through the
+       synchronisers and two clocks more, and needs a moving total around
+       each code. A test starts the ring 0.5 us after reset and stops it
+       for 15 clocks
 
 3. Benches and measurements
 ===========================
@@ -142,4 +168,86 @@ its cause and its fix.
      - Any event-driven instance in ngspice, even one bridge on a DC node,
        made the steps of a plain inverter ring fall from 100 ps to about
        17 ps, whatever the maximum step, trtol or Newton iteration limit
-     - None found; the cost is recorded in the README
+     - None for the step count. The channel bench runs trapezoidal steps at
+       reltol 5e-3, whose smallest rise is that of a run at 1e-3
+   * - The loop bench hung at ff_cold and 0.7 VDD with the Miller capacitor
+       left out
+     - Gmin stepping with the Sparse solver met singular matrices, and the
+       transient fallback never settles with the ring running
+     - KLU
+   * - The loop bench found no operating point at ff_cold and 0.7 VDD once
+       V_LS moved to 0.575 VDD
+     - Gmin and source stepping both failed with the ring in its latched
+       state
+     - A 1 TOhm shunt on every node (rshunt). The margins at 0.3 and 0.5
+       VDD are unchanged to 0.01 degree
+   * - The start-up bench took 11 CPU minutes at tt
+     - Maximum steps of 0.2 ns and 20 ps and latched runs of 1 us
+     - Steps of 1 ns and 100 ps, latched runs of 0.6 us and a ramp run to
+       10.6 us; the ring start moves by 0.06 ns against the slower run
+   * - core_ends ran its transient twice, and its measures failed on the
+       second pass
+     - In batch mode ngspice repeats netlist measures after the last
+       command, and they fail once the deck has been reset
+     - Measures in the control section, where a failed one ends the run
+       with an error
+   * - core_ends found no period at the top of the range at ss_cold
+     - Eight periods did not fit after the settling time
+     - Four periods at each end
+   * - A plain 5 kOhm source in core_ends took about a fifth off vin - vls
+       at the core
+     - The ladder's DC current flows through the source resistance, which
+       the buffers do not have at DC
+     - Each buffer is stood in for by 5 kOhm in parallel with 50 uH, near 0
+       Ohm at DC and 5 kOhm above about 16 MHz
+   * - The window study's one-ring sweeps missed the core by about 10% in
+       frequency and 1% of span in shape
+     - They leave out the kicks of the ring on its control nodes
+     - The study runs the whole core, stepped at DC
+   * - In the study's short stepped runs the first point sat 0.3 to 0.6%
+       off the line and the steps scattered by 0.1 to 0.3%
+     - Settling tails add up over the earlier steps, and counting whole
+       periods weighs each step's settling differently
+     - Four unmeasured steps before the range, and the frequency from the
+       phase at both ends of each window
+
+4. Layout
+=========
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Failure
+     - Cause
+     - Fix
+   * - LVS opens on some ring nodes
+     - Snapping each edge of a via separately made some of them 0.195 um,
+       and Magic cut no via there
+     - The centre is snapped and the exact half-sizes kept
+   * - Metal3 spacing errors, with slice tracks 0.15 um off
+     - getcell places a cell by its bounding box, not its origin
+     - Cells are placed by their recorded bounding box
+   * - The kit's via5_draw refused its via (Via5 width)
+     - It reads the box in internal units, while the script works in
+       microns
+     - TopVia1 and TopMetal1 are painted directly
+   * - TopMetal1 narrower than 1.64 um (TM1.a) at the capacitor islands
+     - The island pad was too small
+     - A wider TopMetal1 strip over the via
+   * - Contact spacing errors (Cnt.b) where the vss rails join the tap ring
+     - The rail tie-ins carried contacts next to the ring's own
+     - Tie-ins in diffusion and Metal1 only
+   * - Ring nodes of about 20 fF, and f_min at ss_cold 82.3 MHz on the
+       extracted core against 115.8 MHz on the schematic
+     - Long links, complements on neighbouring lanes and Metal4 jogs over
+       the row of stages
+     - Gate-side alignment of the rows, tail sources in Metal1, a nodes on
+       the lower lanes and b nodes on the upper, Metal5 lanes at 1.8 um
+       pitch, drains on one middle column: 9.1 to 10.2 fF a node
+   * - Metal3 and Metal4 spacing errors and an LVS merge between the outn
+       jog and the inp gate link
+     - Moving the drains to the middle column put the gate links under the
+       old place of the jog
+     - Both jogs leave from the middle of the slice, between the drain
+       links
