@@ -11,7 +11,7 @@ CELLS_V := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 TESTS   := $(BUILD)/tests/logic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all cosim logic layout test tools-test logic-test signoff window inl_baseline bias_states clean
+.PHONY: all cosim logic layout test tools-test logic-test signoff window inl_baseline bias_states crossings clean
 
 all: cosim logic layout
 
@@ -121,6 +121,14 @@ inl_baseline:
 # (doc/design_review.rst, RV5)
 bias_states:
 	signoff sim benches/studies.toml bias_states --samples 0 --out $(BUILD)/bias_states
+
+# Block benches at the crossings of the operating range, drawn core
+# (doc/crossings.rst)
+CROSSING_CORNERS := ss_hot_lv,ff_cold_lv,ff_hot_lv,ss_cold_hv,ss_hot_hv,ss_cold_bcs,ff_hot_wcs,ff_cold_wcs
+
+crossings: layout
+	signoff sim study/crossings.toml loop startup inl --corner $(CROSSING_CORNERS) \
+	    --samples 0 -j $(JOBS) --out $(BUILD)/crossings
 
 clean:
 	rm -rf $(BUILD)

@@ -47,7 +47,7 @@ Cp15 p15 0 27f
 * at ss_cold, because their weak start-up leg is a fold for gmin and source
 * stepping. These guide the solver only. The ring settles at its metastable
 * point and leaves it within a few periods.
-.nodeset v(xdut.vin)={0.3*vdd} v(xdut.vls)={0.5*vdd} v(xdut.tap)={0.5*vdd} v(xdut.ib_in)=1.76 v(xdut.ib_ls)=1.76
+.nodeset v(xdut.vin)={0.3*vdd} v(xdut.vls)={0.575*vdd} v(xdut.tap)={0.575*vdd} v(xdut.ib_in)=1.76 v(xdut.ib_ls)=1.76
 .nodeset v(xdut.xbias.vbn)=0.955 v(xdut.xbias.vbp)=1.75 v(xdut.xbias.su)=0.005 v(xdut.xbias.ns)=0.119
 .nodeset v(xdut.xinput.n1)={1.14 - 0.39*0.3} v(xdut.xinput.nd)=0.873 v(xdut.xinput.tail)={1.46 + 0.8*0.3}
 .nodeset v(xdut.xlevel.n1)={0.86 + 0.2*0.3} v(xdut.xlevel.nd)=0.873 v(xdut.xlevel.tail)=1.86

@@ -89,7 +89,7 @@ XCd15 p15 0 cparasitic c=2f
 
 * As in inl.sp, these guide Newton only, and the ring leaves its metastable
 * point by itself.
-.nodeset v(vin)={0.3*vdd} v(vls)={0.5*vdd} v(tap)={0.5*vdd} v(ib_in)=1.76 v(ib_ls)=1.76
+.nodeset v(vin)={0.3*vdd} v(vls)={0.575*vdd} v(tap)={0.575*vdd} v(ib_in)=1.76 v(ib_ls)=1.76
 .nodeset v(xbias.vbn)=0.955 v(xbias.vbp)=1.75 v(xbias.su)=0.005 v(xbias.ns)=0.119
 .nodeset v(xinput.n1)={1.14 - 0.39*0.3} v(xinput.nd)=0.873 v(xinput.tail)={1.46 + 0.8*0.3}
 .nodeset v(xlevel.n1)={0.86 + 0.2*0.3} v(xlevel.nd)=0.873 v(xlevel.tail)=1.86

@@ -82,7 +82,7 @@ Cp15 p15 0 27f
 * fold for gmin and source stepping. These guide the solver only. In the ramp
 * run (held=0) they are 0, as the supplies are.
 .param k={(1 + x) / 2}
-.nodeset v(vin)={held*k*vdd} v(vls)={held*0.5*vdd} v(tap)={held*0.5*vdd} v(ib_in)={held*1.76} v(ib_ls)={held*1.76}
+.nodeset v(vin)={held*k*vdd} v(vls)={held*0.575*vdd} v(tap)={held*0.575*vdd} v(ib_in)={held*1.76} v(ib_ls)={held*1.76}
 .nodeset v(xbias.vbn)={held*0.955} v(xbias.vbp)={held*1.75} v(xbias.su)={held*0.005} v(xbias.ns)={held*0.119}
 .nodeset v(xinput.n1)={held*(1.14 - 0.39*k)} v(xinput.nd)={held*0.873} v(xinput.tail)={held*(1.46 + 0.8*k)}
 .nodeset v(xlevel.n1)={held*(0.86 + 0.2*k)} v(xlevel.nd)={held*0.873} v(xlevel.tail)={held*1.86}

@@ -251,3 +251,11 @@ its cause and its fix.
        old place of the jog
      - Both jogs leave from the middle of the slice, between the drain
        links
+   * - The loop and start-up benches stopped at ".nodeset syntax error" on
+       the extracted core, and the sign-off run ended on a file name too
+       long while reporting it
+     - The extraction named the ring nodes after their coordinates, so the
+       benches' node sets on xring.a1 to xring.b8 named nodes that did not
+       exist
+     - Labels xring_a1 to xring_b8 on the Metal5 lanes of the core, so the
+       extraction keeps the schematic's names

@@ -726,6 +726,7 @@ port_on vdd m1 [expr {$x + 0.3}] [expr {$slice_y + $vdd_y}]
 # that only goes one slice on is drawn two slices long too, so that every
 # ring node carries the same wire.
 set lane_length [expr {2 * $slice_width}]
+array set ring_node {outp xring_a outn xring_b}
 set ring_middle [expr {($ring_x0 + $ring_x1) / 2.0}]
 foreach {stage pair} $lanes {
     set next [expr {$stage % 8 + 1}]
@@ -755,6 +756,7 @@ foreach {stage pair} $lanes {
             set left [expr {$left - $short}]
         }
         hwire m5 $track_width $y $left $right
+        label_on $ring_node($source)$stage m5 $x1 $y
     }
 }
 
