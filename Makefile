@@ -79,7 +79,10 @@ signoff: all
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config =="; \
-	    signoff run $$config || exit 1; \
+	    status=0; signoff run $$config || status=$$?; \
+	    table=$(BUILD)/signoff/$$(basename $$config .toml)/spec/table.md; \
+	    if [ -f $$table ]; then echo "== $$table =="; cat $$table; fi; \
+	    [ $$status -eq 0 ] || exit 1; \
 	done
 
 # ----------------------------------------------------------------------------

@@ -55,8 +55,9 @@ Cp15 p15 0 27f
 * The co-simulation bridges alone triple the time points of this deck, so it
 * runs at reltol 5e-3. The row counts whole codes, and the smallest rise
 * between group averages moves by 0.125 counts against reltol 2e-3 at
-* ff_cold, in 60% of the time.
-.option method=trap reltol=5e-3
+* ff_cold, in 60% of the time. KLU takes 12% off a run of the extracted core
+* at ff_cold (smallest rise 6.125 against 6.5 counts without it).
+.option method=trap reltol=5e-3 klu
 
 * 25 MHz clock and reset, 0.5 ns edges through 100 Ohm
 Vclk  clks 0 pulse(0 {vdd} 0 0.5n 0.5n 19.5n 40n)

@@ -54,10 +54,14 @@ Iprobe_vls  0      vls 0 ac 0
 * both buffers from ngspice's own start, with or without the ring. These
 * starting values of the working point (from a converged ss_cold run) and a
 * latched common-mode state of the ring, one of its DC solutions, let Newton
-* converge directly at every corner. They guide the solver only.
-.nodeset v(vin)={k*vdd} v(vls)={0.575*vdd} v(tap)={0.575*vdd} v(ib_in)=1.76 v(ib_ls)=1.76
-.nodeset v(xbias.vbn)=0.955 v(xbias.vbp)=1.75 v(xbias.su)=0.005 v(xbias.ns)=0.119
-.nodeset v(xinput.n1)={1.14 - 0.39*k} v(xinput.nd)=0.873 v(xinput.tail)={1.46 + 0.8*k} v(xlevel.n1)={0.86 + 0.2*k} v(xlevel.nd)=0.873 v(xlevel.tail)=1.86
+* converge directly at every corner. They guide the solver only. The PMOS
+* bias lines sit 1.24 to 1.25 V below VDDA and each input pair's tail about
+* 1.3 to 1.4 V above its gate at every corner and crossing; fixed values from
+* ss_cold left Newton with no operating point at 0.7 VDD at ss,
+* -40 C, 1.32 V and at ff, -40 C with worst-case passives.
+.nodeset v(vin)={k*vdd} v(vls)={0.575*vdd} v(tap)={0.575*vdd} v(ib_in)={vdda - 1.24} v(ib_ls)={vdda - 1.24}
+.nodeset v(xbias.vbn)=0.955 v(xbias.vbp)={vdda - 1.25} v(xbias.su)=0.005 v(xbias.ns)=0.119
+.nodeset v(xinput.n1)={1.14 - 0.39*k} v(xinput.nd)=0.85 v(xinput.tail)={k*vdd + 1.4} v(xlevel.n1)={0.86 + 0.2*k} v(xlevel.nd)=0.85 v(xlevel.tail)={0.575*vdd + 1.3}
 .nodeset v(xcore.xring.a1)=0 v(xcore.xring.b1)=0 v(xcore.xring.a2)={vdd} v(xcore.xring.b2)={vdd}
 .nodeset v(xcore.xring.a3)=0 v(xcore.xring.b3)=0 v(xcore.xring.a4)={vdd} v(xcore.xring.b4)={vdd}
 .nodeset v(xcore.xring.a5)=0 v(xcore.xring.b5)=0 v(xcore.xring.a6)={vdd} v(xcore.xring.b6)={vdd}
@@ -68,7 +72,11 @@ Iprobe_vls  0      vls 0 ac 0
 * A 1 TOhm shunt on every node lets gmin stepping through the ring's latched
 * state at ff_cold and 0.7 VDD. It is far above every node impedance of the
 * buffers, and the margins at the other levels are unchanged to 0.01 degree.
-.options klu rshunt=1e12
+* On the extracted core, gmin stepping still fails at ff_cold and 0.7 VDD
+* without the Miller capacitor unless the operating point stops at 0.1 nA and
+* 10 uV (abstol, vntol); the offsets and margins of the intact buffers are
+* unchanged in every printed digit at the four corners.
+.options klu rshunt=1e12 abstol=1e-10 vntol=1e-5
 
 .control
 set width=200

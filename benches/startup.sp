@@ -91,12 +91,15 @@ Cp15 p15 0 27f
 * Runs
 * ----------------------------------------------------------------------------
 
-* Trapezoidal steps at reltol 2e-3, with steps of at most 1 ns in the ramp
+* Trapezoidal steps at reltol 2e-3, with steps of at most 0.2 ns in the ramp
 * run and 100 ps in the latched runs, where the step control sets them anyway
 * once the ring runs. These runs only ask when the ring runs and the bias
 * settles, which moves by under 0.01 ns against reltol 1e-3. A latched run
 * of 0.6 us can show a start anywhere within the 0.5 us that the row allows.
-.option method=trap reltol=2e-3
+* With steps of up to 1 ns the ramp run stopped at "timestep too small" on
+* node mid at ss, -40 C, 1.32 V and with best-case passives at ss_cold; at
+* 0.2 ns with KLU it ends at both, in about the time that 1 ns took at tt.
+.option method=trap reltol=2e-3 klu
 
 .control
 save p0 vdd vin vls i(vmin) i(vmls)
@@ -104,7 +107,7 @@ set wr_singlescale
 set wr_vecnames
 
 * supplies ramp together, input at the bottom of the range
-tran 1n 10.6u
+tran 1n 10.6u 0 0.2n
 wrdata ramp.txt v(p0) v(vdd) v(vin) v(vls) i(vmin) i(vmls)
 
 * latched common mode at full supply, input at each end

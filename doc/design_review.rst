@@ -227,9 +227,12 @@ CI run on a clean clone. Its findings are listed in the following table.
      - Blocks ``f_span``
      - Span recorded out of reach with three attempts. The design point
        moves to INL first, with the top ladder weight free
-     - Window study with the top weight as a variable (in progress in
-       ``doc/window_study.rst``); ``f_span`` stays pending with its best
-       figure
+     - Window study with the top weight as a variable
+       (``doc/window_study.rst``, sections 4 to 9): 0.55% at every
+       condition in the stepped runs of the schematic core. On the
+       extracted core the ``inl`` row reads 0.74 to 2.21% in CI and stays
+       pending (same document, section 10); ``f_span`` stays pending with
+       its best figure
 
 4. Review of the changed plan
 =============================
@@ -254,7 +257,9 @@ following table.
      - Blocks ``buffer_pm``
      - No capacitor on a buffer output inside its loop
      - ``loop`` at 0.3, 0.5 and 0.7 VDD at every corner with the decoupling
-       in place (exists); lowest margin 71.5 degrees
+       in place (exists); lowest margin 72.2 degrees, level buffer at
+       ff_hot and 0.3 VDD on the extracted core (whole CI run of commit
+       bf300c6)
    * - AR2
      - A series resistor on vls that carries the ladder current puts a
        common weight of about 0.075 on every stage, and the INL rises to 1.4
@@ -267,8 +272,13 @@ following table.
      - With a top weight of one half, ctl8 is a ladder node of about
        10 kOhm, and its kicks are neither held nor seen by an RC on vin.
      - Degrades the INL margin; measurement hazard
-     - cmim on the upper ladder nodes behind the series units
-     - ``inl`` prints the ripple on ctl8, ctl7 and vleg (exists)
+     - A 0.5 pF cmim on every ladder node, ctl1 to ctl8 (a starving gate
+       on any bare ladder node follows its drain)
+     - ``inl`` prints the ripple on ctl8, ctl7 and vleg (exists); on the
+       extracted core ctl8 carries 12.8 to 36.3 mV peak to peak within a
+       step (ss_cold to ff_hot) and vin at most 3.4 mV (ff_hot), in the
+       whole CI run of commit bf300c6 and, for ff_cold, a single run of
+       the same deck (27.2 and 1.4 mV)
    * - AR4
      - A model built from one cell's delay table is 17% of span off at the
        bottom of the range at tt.
@@ -335,6 +345,37 @@ channel    reltol 5e-3 in place of 1e-3,     reltol 1e-3 at tt (15.4 min):
            faster at tt                      both; reltol 2e-3 at ff_cold
                                              (19.3 min): 4.125 against 4.25
 =========  ================================  ================================
+
+On the extracted core the runs are longer. The following table gives the
+wall time of each run in the whole CI run of commit bf300c6 (eight runs at
+once on 8 cores, with up to five more runs of the same decks sharing the
+machine for part of it), from signoff's logs. The INL and channel runs at
+ff_cold passed their time-outs there (11 and 18 minutes); their figures come
+from single runs of the same decks while eight to ten runs shared the
+machine.
+
+=========  ======  =========  ========  ========  ==========  ===========
+Bench      Runs    tt (s)     ss_cold   ff_hot    ff_cold     Sum (min)
+=========  ======  =========  ========  ========  ==========  ===========
+inl        14      453-503    452       480       689 (a)     114.5
+channel    4       656        436       804       1150 (a)    50.8
+startup    4       430        283       491       624         30.5
+loop       4       3          3         4         14          0.4
+power      1       81 (a)                                     1.4
+=========  ======  =========  ========  ========  ==========  ===========
+
+(a) single run. The runs add up to about 198 minutes against the 180 that
+CI may take, and the longest is ``channel`` at ff_cold with 19.2 minutes.
+The decks now solve with KLU, which takes 18% off an INL run at ff_cold
+(562 against 689 s), 12% off a channel run (1016 against 1150 s) and 9% off
+a start-up run (508 against 559 s) with the same figures within the
+numerical scatter; if those savings hold at every corner, the sum comes to
+about 170 minutes. The start-up
+ramp run takes steps of at most 0.2 ns (``doc/crossings.rst``), which costs
+about the same as 1 ns did. The time-outs are 14 minutes for ``inl``, 16
+for ``startup``, 3 for ``power`` and 20 for ``channel``, the limit of any
+one run. The summed time of the last whole CI run is printed at the end of
+its log.
 
 The INL of this ring rests on frequency differences of about a fifth of its
 mean, so a frequency error that changes by 0.05% along the range moves the

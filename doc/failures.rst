@@ -75,6 +75,16 @@ its cause and its fix.
      - More of the input reaches the ring and deepens the upward bow when
        fast and cold
      - Top weight kept at 1/2
+   * - INL of the extracted core 2.21% at tt in CI (1.76% with gear
+       steps at 1e-4), against 0.72% for the schematic core with its
+       estimated wire loads
+     - The transfer bows upward at both ends at every corner, most at tt.
+       The schematic core, which now carries no wire loads, reads 1.27% at
+       tt in the same deck and the extracted core 2.21%, so the bow grows
+       with the drawn loads. Its mechanism is not found yet
+     - None yet: a level select of 0.525 to 0.6 VDD does not bring every
+       corner below 2.2%, and the row stays pending (window study,
+       section 10)
 
 2. Logic
 ========
@@ -210,6 +220,29 @@ its cause and its fix.
        periods weighs each step's settling differently
      - Four unmeasured steps before the range, and the frequency from the
        phase at both ends of each window
+   * - With the Miller capacitor left out, the loop bench hung at ff_cold
+       and 0.7 VDD on the extracted core, so the planted fault gave no
+       figure and counted as not caught
+     - gmin and source stepping failed there and the transient fallback
+       never settles with an unstable buffer
+     - The operating point stops at 0.1 nA and 10 uV (abstol, vntol); the
+       intact buffers print the same offsets and margins in every digit
+   * - The INL runs at ff_cold and the channel run at ff_cold passed their
+       time-outs in CI on the extracted core
+     - The extracted core's 961 capacitors and its faster ring at ff_cold
+       (up to 612 MHz) lengthen the runs, and other runs shared the machine
+     - KLU in every deck, and time-outs from single runs of the extracted
+       core (doc/design_review.rst, section 5)
+   * - The loop deck found no operating point at 0.7 VDD at ss, -40 C,
+       1.32 V and at ff, -40 C with worst-case passives
+     - Its node sets held the buffers' bias lines and tails at ss_cold
+       values, up to 0.6 V from the solution at VDDA 3.6 V
+     - Node sets that follow VDDA and the input
+   * - The start-up ramp run stopped at "timestep too small" on node mid at
+       ss, -40 C, 1.32 V and at ss_cold with best-case passives
+     - Trapezoidal steps of up to 1 ns; gear steps, reltol 1e-3 or shorter
+       steps all reach the end, so the stop is numerical
+     - Ramp steps of at most 0.2 ns, with KLU
 
 4. Layout
 =========

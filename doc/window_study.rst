@@ -26,7 +26,9 @@ runs on the subthreshold current of the main device alone.
 
 The design is set for linearity first. The following table gives the chosen
 point, which holds the INL within 0.55% of span at every corner and
-crossing of section 5 and the ring within 114 to 526 MHz.
+crossing of section 5 and the ring within 114 to 526 MHz in the stepped
+runs of the schematic core. On the extracted core the INL bench reads 0.74
+to 2.21% (section 10).
 
 =====================  ==========================================
 Quantity               Value
@@ -431,3 +433,91 @@ Frequency span, every corner   400 MHz   36.2 MHz at ff_hot, 107.1 MHz at ff_col
 Stretch INL, every corner      0.5%      0.46 to 0.74% in the INL bench, 0.11 to
                                          0.55% in the stepped runs
 =============================  ========  ===========================================
+
+10. Extracted core
+==================
+
+10.1 INL bench
+--------------
+
+The core was drawn (``doc/core_layout.rst``) and every core row now runs on
+its capacitance-only extraction, while the schematic core no longer carries
+estimated wire loads. The following table gives the INL bench on the
+extracted core, from the whole CI run of commit bf300c6 (trapezoidal steps
+at reltol 1e-3), except ff_cold, whose CI run passed its time-out and comes
+from a single run of the same deck (``signoff sim signoff/orgringbridge.toml
+inl --corner ff_cold --samples 0``).
+
+=========  ===========  ===========  ===========  ========
+Corner     f_min (MHz)  f_max (MHz)  Span (MHz)   INL (%)
+=========  ===========  ===========  ===========  ========
+tt         235.2        301.0        65.8         2.21
+ss_cold    148.8        200.2        51.4         0.96
+ff_hot     244.7        286.2        41.5         0.74
+ff_cold    462.9        613.1        150.2        1.96
+=========  ===========  ===========  ===========  ========
+
+The ring runs 3 to 16% faster than the schematic core of section 6.1 and
+stays within 148.8 to 613.1 MHz. The ten mismatch samples at tt read 1.96
+to 2.32%, about the nominal 2.21%, so mismatch adds at most 0.11% of span.
+
+10.2 Numerical error and the bow
+--------------------------------
+
+The same deck with its ``.options`` line changed to gear steps at reltol
+1e-4 reads 1.76% at tt on the extracted core (f 235.4 to 299.5 MHz, 1785 s
+of CPU). Its error profile is a smooth upward bow, +1.71% at 0.3 VDD, -1.16%
+at 0.525 VDD and +1.76% at 0.7 VDD, so most of the INL is the circuit's and
+about 0.45% of span at tt is the trapezoidal steps'. At ff_cold the CI deck's
+profile jumps by up to 2.2% of span between neighbouring steps (+1.70% and
+-0.56% at the 15th and 16th), so its 1.96% there is mostly numerical
+scatter. The schematic core without wire loads reads 1.27% at tt in the CI
+deck, and the schematic core of section 6.1, with its estimated loads,
+0.72%: the bow grows with the loads as drawn, and its mechanism is not found
+yet.
+
+10.3 Attempt 4: level select on the extracted core
+--------------------------------------------------
+
+The divider is not drawn, so V_LS is the one knob that needs no new layout.
+Three-step runs (0.3, 0.5 and 0.7 VDD, trapezoidal steps at reltol 1e-3,
+the extracted core in the channel) gave the following bow. They are
+quick, but at ff_cold they read 0.65% where the whole deck reads 1.96%, so
+they rank candidates at tt only.
+
+===========  ======  =======  ======  =======
+V_LS (VDD)   tt      ss_cold  ff_hot  ff_cold
+===========  ======  =======  ======  =======
+0.525        0.09    0.85     0.84    2.21
+0.550        1.23    0.09     0.36    3.16
+0.575        2.30    0.82     0.54    0.65
+0.600        2.13
+===========  ======  =======  ======  =======
+
+The 17-step deck with gear steps at reltol 1e-4 at V_LS = 0.55 VDD (22 of
+the 40 units) reads 1.07% at tt (202.4 to 254.5 MHz), 0.31% at ss_cold
+(122.7 to 164.6 MHz), 0.29% at ff_hot and 1.22% at ff_cold (390.9 to
+501.3 MHz), against 1.76% at tt for 0.575 VDD. It misses 1.0% at tt and
+ff_cold even without the trapezoidal error of the CI deck, and the lowest
+frequency falls by 18% at ss_cold; by the same ratio ss, 125 C, 1.08 V
+(119.5 MHz at 0.575 VDD, ``doc/crossings.rst``) would fall to about
+99 MHz, below the 100 MHz limit. V_LS stays at 0.575 VDD.
+
+10.4 Rows not met
+-----------------
+
+=============================  ========  ===========================================
+Row                            Limit     Best figure
+=============================  ========  ===========================================
+INL, every corner              1.0%      2.21% at tt in CI, 1.76% at tt with gear
+                                         steps (extracted core)
+INL over mismatch samples      1.5%      2.32% at tt sample 3 (extracted core)
+Frequency span, every corner   400 MHz   41.5 MHz at ff_hot (extracted core); out
+                                         of reach (section 8)
+Stretch INL, every corner      0.5%      0.74% at ff_hot (extracted core)
+=============================  ========  ===========================================
+
+Four attempts at the linearity of this design are recorded (sections 4.1,
+4.2, 6.2 and 10.3), so the INL rows stay pending with the figures above. A
+top weight below one half, which section 4.2 suggests lowers the upward
+bow, needs a new ladder layout and has not been tried.
