@@ -82,6 +82,10 @@ signoff: all
 	    status=0; signoff run $$config || status=$$?; \
 	    table=$(BUILD)/signoff/$$(basename $$config .toml)/spec/table.md; \
 	    if [ -f $$table ]; then echo "== $$table =="; cat $$table; fi; \
+	    for log in $(BUILD)/signoff/$$(basename $$config .toml)/faults/*/run.log; do \
+	        [ -f $$log ] || continue; echo "== $$log =="; \
+	        grep -E '^(PASS|FAIL|ERROR|OPEN) |^ +(fail|error) [a-z_0-9]+:' $$log || true; \
+	    done; \
 	    [ $$status -eq 0 ] || exit 1; \
 	done
 

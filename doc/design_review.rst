@@ -370,7 +370,9 @@ The decks now solve with KLU, which takes 18% off an INL run at ff_cold
 (562 against 689 s), 12% off a channel run (1016 against 1150 s) and 9% off
 a start-up run (508 against 559 s) with the same figures within the
 numerical scatter; if those savings hold at every corner, the sum comes to
-about 170 minutes. The start-up
+about 170 minutes. The whole CI run of commit 515ffe6, with these decks,
+measured 151.5 CPU minutes over its 27 runs, the longest being ``channel``
+at ff_cold with 14.4 minutes. The start-up
 ramp run takes steps of at most 0.2 ns (``doc/crossings.rst``), which costs
 about the same as 1 ns did. The time-outs are 14 minutes for ``inl``, 16
 for ``startup``, 3 for ``power`` and 20 for ``channel``, the limit of any

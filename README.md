@@ -28,7 +28,7 @@ the channel's code.
 
 Every row of the specification is judged by `signoff run` in CI. The
 following table gives each transistor row's worst figure over the corners
-(tt, ss_cold, ff_hot, ff_cold), from the whole CI run of commit bf300c6 on a
+(tt, ss_cold, ff_hot, ff_cold), from the whole CI run of commit 515ffe6 on a
 clean clone, except where the row names a single run of the same deck
 (`signoff sim signoff/orgringbridge.toml BENCH --corner C --samples 0`). The
 core (ladder, ring and phase buffers) is simulated from its extraction; the
@@ -36,38 +36,39 @@ bias, buffers and divider from their schematics, as they are not drawn yet.
 
 | Row | Limit | Figure | Worst corner | Run | View | Status |
 |---|---|---|---|---|---|---|
-| INL, % of span | at most 1.0 | 2.21 (0.96 ss_cold, 0.74 ff_hot, 1.96 ff_cold) | tt | CI; ff_cold single run | extracted | pending |
-| INL over 10 mismatch samples, % | at most 1.5 | 2.32 (1.96 to 2.32) | tt sample 3 | CI | extracted | pending |
+| INL, % of span | at most 1.0 | 2.21 (0.96 ss_cold, 0.74 ff_hot, 1.97 ff_cold) | tt | CI | extracted | pending |
+| INL over 10 mismatch samples, % | at most 1.5 | 2.32 (1.99 to 2.32) | tt sample 3 | CI | extracted | pending |
 | Lowest ring frequency, MHz | at least 100 | 148.8 | ss_cold | CI | extracted | met |
-| Highest ring frequency, MHz | at most 800 | 613.1 | ff_cold | single run | extracted | met |
+| Highest ring frequency, MHz | at most 800 | 612.3 | ff_cold | CI | extracted | met |
 | Frequency span, MHz | at least 400 | 41.5 | ff_hot | CI | extracted | out of reach, pending |
-| Buffer phase margin, degrees | at least 55 | 72.2 (71.1 at ff, 125 C, 1.08 V) | ff_hot, level buffer at 0.3 VDD | CI; crossings `doc/crossings.rst` | schematic buffers, extracted core | met |
-| Ring start after the supply ramp, us | at most 0.5 | 0.0042 | ss_cold | CI | extracted | met |
-| Bias start after the supply ramp, us | at most 0.5 | 0 | every corner | CI | schematic | met |
-| Smallest rise of eight-code averages on the ramp, counts | at least 0.125 | 1.75 (2.75 tt, 2.375 ss_cold, 6.125 ff_cold) | ff_hot | CI; ff_cold single run | extracted | met |
+| Buffer phase margin, degrees | at least 55 | 72.2 (71.1 at ff, 125 C, 1.08 V) | ff_hot, level buffer at 0.3 VDD | CI; crossings `doc/crossings.rst` | schematic buffers, extracted core | met (tabled) |
+| Ring start after the supply ramp, us | at most 0.5 | 0.0042 | ss_cold | CI | extracted | met (tabled) |
+| Bias start after the supply ramp, us | at most 0.5 | 0 | every corner | CI | schematic | met (tabled) |
+| Smallest rise of eight-code averages on the ramp, counts | at least 0.125 | 2.0 (2.75 tt, 2.375 ss_cold, 6.125 ff_cold) | ff_hot | CI | extracted | met (tabled) |
 | Power at mid-scale, mW | at most 2.0 | 0.889 analog only | tt | single run | extracted | pending (logic not included) |
 
 The INL of the extracted core bows upward at both ends; with gear steps at a
 relative tolerance of 1e-4 it reads 1.76% at tt, and the CI deck's
-trapezoidal steps add up to 0.45% there and scatter by up to 1% of span at
-ff_cold (`doc/window_study.rst`, section 10). Rows not yet built (the model,
-SNDR, the decimator, the logic bench, the flow and the logic's power) are on
-`signoff/pending` with their reasons.
+trapezoidal steps add about 0.45% there and scatter by up to 2% of span
+between neighbouring steps at ff_cold (`doc/window_study.rst`, section 10).
+Rows not yet built (the model, SNDR, the decimator, the logic bench, the flow
+and the logic's power) are on `signoff/pending` with their reasons.
 
 signoff 1.6c stops judging the specification rows at the frequency-span row,
 because it reads the locked out-of-reach records as file names, so the rows
-after it in the locked order are simulated and tabled but not judged. `make
-test` prints signoff's table (`build/signoff/NAME/spec/table.md`) after each
-run, and the item stays open on the pending list with a reason starting
-`tool:`.
+after it in the locked order are simulated and tabled but not judged
+("tabled" above). `make test` prints signoff's table
+(`build/signoff/NAME/spec/table.md`) after each run, and the item stays open
+on the pending list with a reason starting `tool:`. For the same reason
+signoff does not judge the planted missing Miller capacitor, whose own run
+reads 8.74 degrees at ff_cold against 55; `make test` prints that run's
+figures too.
 
-CI run time: the whole CI run of commit bf300c6 took 2267 s on 8 cores with
-other runs sharing the machine; its simulation runs added up to about 198
-CPU minutes, counting the two runs at ff_cold that passed their time-outs
-at their single-run times. The decks now solve with KLU, and the time-outs
-and the summed time expected of them are in `doc/design_review.rst`, section
-5. `.ci/run` prints the summed time of each configuration at the end of its
-log.
+CI run time: the whole CI run of commit 515ffe6 took about 32 minutes on 8
+cores; its 27 simulation runs added up to 151.5 CPU minutes, the longest
+being the channel at ff_cold with 14.4 minutes (`doc/design_review.rst`,
+section 5). `.ci/run` prints the summed time of each configuration at the
+end of its log.
 
 ## Building and testing
 
