@@ -136,8 +136,11 @@ The findings and their status are listed in the following table.
      - Degrades ``f_max`` and ``f_span``
      - No tap is built. The window study finds that a three-bit tap lifts
        f_min at ss_cold to 132 MHz but raises its INL to 4.3% and does not
-       help the span. Its trimmed-part crossings are in the study
-     - Window study (exists); block benches at the crossings (pending)
+       help the span. Without a tap there is no trim port. The crossings
+       ff at 125 C and 1.08 V, and ss at 1.32 V hot and cold, are run
+     - ``make crossings`` (exists, ``doc/crossings.rst``): the ring stays
+       within 119.5 to 611.4 MHz at the eight crossings; two start-up runs
+       are not yet rerun with the present deck (pending)
    * - R2.5
      - The loop bench named no input level. At 0.7 VDD the second stage of a
        buffer has least current, so a mid-scale run can pass while the top of
