@@ -87,8 +87,8 @@ XCd15 p15 0 cparasitic c=2f
 
 * Trapezoidal steps at a relative tolerance of 1e-3 fit the CI budget, but
 * they are not exact: on the extracted core they read 2.21% at tt against
-* 1.76% with gear steps at 1e-4, and scatter by up to 1% of span from step
-* to step at ff_cold (window study, section 10). KLU gives the same figures
+* 1.76% with gear steps at 1e-4, and jump by up to 2.2% of span between
+* neighbouring steps at ff_cold (window study, section 10). KLU gives the same figures
 * about 1.2 times faster.
 .options method=trap reltol=1e-3 klu
 

@@ -72,11 +72,7 @@ Iprobe_vls  0      vls 0 ac 0
 * A 1 TOhm shunt on every node lets gmin stepping through the ring's latched
 * state at ff_cold and 0.7 VDD. It is far above every node impedance of the
 * buffers, and the margins at the other levels are unchanged to 0.01 degree.
-* On the extracted core, gmin stepping still fails at ff_cold and 0.7 VDD
-* without the Miller capacitor unless the operating point stops at 0.1 nA and
-* 10 uV (abstol, vntol); the offsets and margins of the intact buffers are
-* unchanged in every printed digit at the four corners.
-.options klu rshunt=1e12 abstol=1e-10 vntol=1e-5
+.options klu rshunt=1e12
 
 .control
 set width=200

@@ -15,8 +15,7 @@ each block once at the crossings below, on the extracted core, with
 ``signoff sim study/crossings.toml loop startup inl --samples 0``:
 ``loop`` for the buffers, ``startup`` for the bias and ring, and ``inl`` for
 the core. It gates nothing. The figures below come from that run on commit
-bf300c6 (the loop deck already stopping its operating point at 0.1 nA and
-10 uV), except where a note names a rerun.
+bf300c6, except where a note names a rerun.
 
 =============  =======  ========  ========  ==========  ==========
 Crossing       Process  VDD (V)   VDDA (V)  Temp (C)    Passives

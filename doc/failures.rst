@@ -225,8 +225,8 @@ its cause and its fix.
        figure and counted as not caught
      - gmin and source stepping failed there and the transient fallback
        never settles with an unstable buffer
-     - The operating point stops at 0.1 nA and 10 uV (abstol, vntol); the
-       intact buffers print the same offsets and margins in every digit
+     - Node sets that follow VDDA and the input (next row); the intact
+       buffers print the same margins within 0.05 degree
    * - The INL runs at ff_cold and the channel run at ff_cold passed their
        time-outs in CI on the extracted core
      - The extracted core's 961 capacitors and its faster ring at ff_cold

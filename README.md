@@ -16,7 +16,7 @@ the channel's code.
        |                                       |
        +-- rppd divider -- tap --> [buffer] -- vls
                                                |
-          core:  ladder (inverse R-2R, 25 rppd units) -> ctl1 .. ctl7, ctl8 = vin
+          core:  ladder (inverse R-2R, 26 rppd units) -> ctl1 .. ctl7, ctl8 = vin
                  ring (8 pseudo-differential current-starved cells)
                  phase buffers -> p0 .. p15
                                                |
@@ -28,8 +28,8 @@ the channel's code.
 
 Every row of the specification is judged by `signoff run` in CI. The
 following table gives each transistor row's worst figure over the corners
-(tt, ss_cold, ff_hot, ff_cold), from the whole CI run of commit 515ffe6 on a
-clean clone, except where the row names a single run of the same deck
+(tt, ss_cold, ff_hot, ff_cold), from the whole CI runs of commits 515ffe6 and 4f08040 on a
+clean clone (the same figures in both), except where the row names a single run of the same deck
 (`signoff sim signoff/orgringbridge.toml BENCH --corner C --samples 0`). The
 core (ladder, ring and phase buffers) is simulated from its extraction; the
 bias, buffers and divider from their schematics, as they are not drawn yet.
@@ -45,7 +45,7 @@ bias, buffers and divider from their schematics, as they are not drawn yet.
 | Ring start after the supply ramp, us | at most 0.5 | 0.0042 | ss_cold | CI | extracted | met (tabled) |
 | Bias start after the supply ramp, us | at most 0.5 | 0 | every corner | CI | schematic | met (tabled) |
 | Smallest rise of eight-code averages on the ramp, counts | at least 0.125 | 2.0 (2.75 tt, 2.375 ss_cold, 6.125 ff_cold) | ff_hot | CI | extracted | met (tabled) |
-| Power at mid-scale, mW | at most 2.0 | 0.889 analog only | tt | single run | extracted | pending (logic not included) |
+| Power at mid-scale, mW | at most 2.0 | 0.889 analog only | tt | CI | extracted | pending (logic not included) |
 
 The INL of the extracted core bows upward at both ends; with gear steps at a
 relative tolerance of 1e-4 it reads 1.76% at tt, and the CI deck's
