@@ -1,5 +1,5 @@
 // ============================================================================
-// channel_logic.sv -- ring phases to codes at the clock rate
+// channel_logic.sv -- ring phases to codes and decimated samples
 // ============================================================================
 
 `timescale 1ns / 1ps
@@ -14,7 +14,9 @@ module channel_logic #(
     input  logic        rst_n,
     input  logic [15:0] phase,
     output logic [9:0]  code,
-    output logic        code_valid
+    output logic        code_valid,
+    output logic [23:0] sample,
+    output logic        sample_valid
 );
 
     logic       clk_rst_n;
@@ -97,6 +99,16 @@ module channel_logic #(
         .total      (total),
         .code       (code),
         .code_valid (code_valid)
+    );
+
+    // decimation to the output rate
+    sinc2_decimator u_decimator (
+        .clk          (clk),
+        .rst_n        (clk_rst_n),
+        .code         (code),
+        .code_valid   (code_valid),
+        .sample       (sample),
+        .sample_valid (sample_valid)
     );
 
 endmodule

@@ -11,12 +11,18 @@ module cosim_top (
     output logic [10:0] out_vec
 );
 
+    // The decimated samples stay inside, because the channel bench judges codes.
+    logic [23:0] sample;
+    logic        sample_valid;
+
     channel_logic u_logic (
-        .clk        (in_vec[16]),
-        .rst_n      (in_vec[17]),
-        .phase      (in_vec[15:0]),
-        .code       (out_vec[9:0]),
-        .code_valid (out_vec[10])
+        .clk          (in_vec[16]),
+        .rst_n        (in_vec[17]),
+        .phase        (in_vec[15:0]),
+        .code         (out_vec[9:0]),
+        .code_valid   (out_vec[10]),
+        .sample       (sample),
+        .sample_valid (sample_valid)
     );
 
 endmodule
