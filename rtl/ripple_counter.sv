@@ -20,9 +20,14 @@ module ripple_counter #(
     logic [3:0] count;
     logic [3:0] stage_clk;
 
-    // ripple stages
     assign stage_clk = {count[2:0], count_clk};
 
+    // ripple stages
+    //
+    // The count leaves reset at 1, the value that the holding registers'
+    // reset of 0 stands for, because with 0 the total falls back by one group
+    // at the third phase[0] edge after the release. Stage 0 keeps its bit
+    // inverted, so every stage is still a flop with a reset to 0.
     for (genvar i = 0; i < 4; i++) begin : g_stage
         logic q;
 
@@ -30,7 +35,7 @@ module ripple_counter #(
             if (!rst_n) q <= 1'b0;
             else        q <= #(CLK_TO_Q) ~q;
 
-        assign count[i] = q;
+        assign count[i] = i == 0 ? ~q : q;
     end
 
     // copy two ring periods after the counter's edge
