@@ -73,6 +73,9 @@ logic-test: all
 	    tests/logic/channel_logic_tb.sv 2> $(TESTS)/gate_iverilog.log
 	vvp -n $(TESTS)/channel_logic_gate.vvp
 	ngspice -b tests/logic/cosim_smoke.sp
+	tclsh tb/logic.tcl -out $(TESTS)/bench > $(TESTS)/bench.log || { cat $(TESTS)/bench.log; exit 1; }
+	cat $(TESTS)/bench.log
+	grep -qx 'failures = 0' $(TESTS)/bench.log && grep -qx 'unknown_outputs = 0' $(TESTS)/bench.log
 
 signoff: all
 	@echo "== signoff/pending =="
