@@ -51,8 +51,16 @@ The INL of the extracted core bows upward at both ends; with gear steps at a
 relative tolerance of 1e-4 it reads 1.76% at tt, and the CI deck's
 trapezoidal steps add about 0.45% there and scatter by up to 2% of span
 between neighbouring steps at ff_cold (`doc/window_study.rst`, section 10).
-Rows not yet built (the model, SNDR, the decimator, the logic bench, the flow
-and the logic's power) are on `signoff/pending` with their reasons.
+Rows not yet built (the model, SNDR, the flow and the logic's power) are on
+`signoff/pending` with their reasons.
+
+The logic bench (`tclsh tb/logic.tcl`, RTL in Icarus around the ring model)
+reads `failures = 0` and `unknown_outputs = 0`. It runs the decimator
+testbench, the self-checking testbench of the channel logic over ring periods
+of 1.25 to 10 ns with the Liberty clock-to-output delays of the slow and fast
+corners, and the reset test. Like the other rows after the frequency span,
+its two rows are tabled but not judged by `signoff run` while the tool issue
+on the pending list stands.
 
 signoff 1.6c stops judging the specification rows at the frequency-span row,
 because it reads the locked out-of-reach records as file names, so the rows
@@ -78,7 +86,7 @@ under `$PDK_ROOT`:
 | Command | What it does |
 |---|---|
 | `make` | builds the logic's d_cosim library with vlnggen and its standard-cell netlist with Yosys |
-| `make test` | runs the Tcl and logic tests, prints `signoff/pending`, then `signoff run` on every configuration in `signoff/` |
+| `make test` | runs the Tcl and logic tests (the logic bench among them), prints `signoff/pending`, then `signoff run` on every configuration in `signoff/` |
 
 `make test` is the test command of CI (`.ci/run`). `make window` runs the
 window study of the ring (`doc/window_study.rst`), `make crossings` the block
@@ -105,7 +113,8 @@ the specification not built yet, each with its reason.
 | `flow/` | synthesis script |
 | `study/` | the window study's decks and driver, and the crossings configuration |
 | `tools/` | measurement and netlist scripts in Tcl |
-| `tests/` | tcltest cases of the scripts and testbenches of the logic |
+| `tb/` | the logic bench: testbenches of the channel logic, the decimator and reset, and their driver script |
+| `tests/` | tcltest cases of the scripts, their test inputs, the directed testbenches of the logic and the planted faults |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `layout/` | the Magic script that draws the core |
 | `doc/` | design review record, design failures, window study, crossings, core layout, baseline |
