@@ -162,7 +162,7 @@ module decimator_tb;
         return ratio * ratio;
     endfunction
 
-    // Fits the valid samples to a sine at the tone's own frequency over a
+    // Fits the valid samples to a sine at the tone's frequency over a
     // whole number of output periods, so the cosine and sine terms are
     // orthogonal and the mean drops out.
     task automatic run_tone(input real frequency);

@@ -116,7 +116,7 @@ module logic_tb;
     // Reference: ring edges and the code_valid rule
     // ------------------------------------------------------------------------
 
-    // Each ring edge raises exactly one phase. The phases that start high
+    // Each ring edge raises one phase. The phases that start high
     // count once at time 0, which no clock period spans.
     longint ring_edges = 0;
 
@@ -145,9 +145,9 @@ module logic_tb;
     // rising edge after rst_n. The edge 'ready' is the first at which it
     // takes the released ring-side reset, and no code may be valid before
     // edge ready + 4. From there on, the code after edge n is the count of
-    // ring edges between edges n - 3 and n - 2, and it is valid exactly when
-    // the ring moved between edges n - 4 and n - 3, n - 3 and n - 2, and
-    // n - 2 and n - 1.
+    // ring edges between edges n - 3 and n - 2, and code_valid must be high
+    // if and only if the ring moved between edges n - 4 and n - 3, n - 3 and
+    // n - 2, and n - 2 and n - 1.
     int     clock_index   = 0;
     int     after_release = 0;
     int     ready         = -1;

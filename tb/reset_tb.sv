@@ -4,8 +4,8 @@
 
 `timescale 1ns / 1fs
 
-// Every output (code, code_valid, sample, sample_valid) of each copy is read
-// at the falling edge after every rising clock edge, from the second rising
+// The outputs (code, code_valid, sample, sample_valid) of both copies are read
+// at the falling edge after each rising clock edge, from the second rising
 // edge after the first release of rst_n (when the clock-side reset
 // synchroniser lets go) to the end of the run, through the later resets too.
 // An output with any bit at X or Z counts once for that clock.
@@ -100,7 +100,7 @@ module reset_tb;
     endtask
 
     initial begin
-        // rst_n goes from X to 0 after time 0, so every flop sees the edge
+        // rst_n goes from X to 0 after time 0, so the flops see the edge
         #1 rst_n = 1'b0;
         #(3.0 * CLK_PERIOD) rst_n = 1'b1;
 
