@@ -11,7 +11,7 @@ CELLS_V := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 TESTS   := $(BUILD)/tests/logic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all cosim logic layout test tools-test logic-test signoff window inl_baseline bias_states crossings clean
+.PHONY: all cosim logic layout flow test tools-test logic-test signoff window inl_baseline bias_states crossings clean
 
 all: cosim logic layout
 
@@ -36,6 +36,13 @@ logic: $(BUILD)/logic/channel_logic.spice
 $(BUILD)/logic/channel_logic.spice: $(LOGIC) flow/synth.tcl tools/verilog_spice.tcl
 	mkdir -p $(BUILD)/logic
 	TMPDIR=/tmp yosys -q -l $(BUILD)/logic/synth.log -c flow/synth.tcl
+
+# ----------------------------------------------------------------------------
+# OpenROAD flow of the logic, timed at the slow and fast corners
+# ----------------------------------------------------------------------------
+
+flow:
+	tclsh flow/flow.tcl $(BUILD)/flow
 
 # ----------------------------------------------------------------------------
 # Layout of the core
