@@ -70,7 +70,7 @@ proc flow_report::sections {text} {
 }
 
 proc flow_report::number {value what} {
-    if {![string is double -strict $value] || abs($value) > 1e6} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value] || abs($value) > 1e6} {
         error "$what is '$value'"
     }
     return $value

@@ -148,6 +148,10 @@ test flow_report-3.5 {slack of a design with no paths} -body {
     fails [write_file clean.rpt ""] [write_file infinite.log [corner_log slow INF 0.2]]
 } -result {1 1}
 
+test flow_report-3.12 {slack that is not a number} -body {
+    fails [write_file clean.rpt ""] [write_file nan.log [corner_log slow nan 0.2]]
+} -result {1 1}
+
 test flow_report-3.6 {log cut short before its end} -body {
     set text [corner_log slow 0.1 0.2]
     fails [write_file clean.rpt ""] [write_file short.log [string range $text 0 [string first "== antennas" $text]-1]]
