@@ -2,14 +2,15 @@
 # Makefile -- build, test and sign off orgringbridge
 # ============================================================================
 
-SHELL   := /bin/bash
-BUILD   := build
-RTL     := $(sort $(wildcard rtl/*.sv))
-LOGIC   := $(filter-out rtl/cosim_top.sv,$(RTL))
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CELLS_V := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
-TESTS   := $(BUILD)/tests/logic
-MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+SHELL       := /bin/bash
+BUILD       := build
+RTL         := $(sort $(wildcard rtl/*.sv))
+LOGIC       := $(filter-out rtl/cosim_top.sv,$(RTL))
+CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CELLS_V     := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+CELLS_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+TESTS       := $(BUILD)/tests/logic
+MAGICRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all cosim logic layout flow test tools-test logic-test signoff window inl_baseline bias_states crossings clean
 
@@ -31,11 +32,15 @@ $(BUILD)/cosim/cosim_top.so: $(RTL)
 	    --top-module cosim_top cosim_top.v > vlnggen.log 2>&1
 	test -f $@ || { cat $(BUILD)/cosim/vlnggen.log; exit 1; }
 
-logic: $(BUILD)/logic/channel_logic.spice
+logic: $(BUILD)/logic/channel_logic.spice $(BUILD)/logic/ring_side.spice
 
 $(BUILD)/logic/channel_logic.spice: $(LOGIC) flow/synth.tcl tools/verilog_spice.tcl
 	mkdir -p $(BUILD)/logic
 	TMPDIR=/tmp yosys -q -l $(BUILD)/logic/synth.log -c flow/synth.tcl
+
+# ring-rate cells for the power deck
+$(BUILD)/logic/ring_side.spice: $(BUILD)/logic/channel_logic.spice tools/ring_side.tcl
+	tclsh tools/ring_side.tcl $< $(CELLS_SPICE) $@
 
 # ----------------------------------------------------------------------------
 # OpenROAD flow of the logic, timed at the slow and fast corners

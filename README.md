@@ -45,14 +45,22 @@ bias, buffers and divider from their schematics, as they are not drawn yet.
 | Ring start after the supply ramp, us | at most 0.5 | 0.0042 | ss_cold | CI | extracted | met (tabled) |
 | Bias start after the supply ramp, us | at most 0.5 | 0 | every corner | CI | schematic | met (tabled) |
 | Smallest rise of eight-code averages on the ramp, counts | at least 0.125 | 2.0 (2.75 tt, 2.375 ss_cold, 6.125 ff_cold) | ff_hot | CI | extracted | met (tabled) |
-| Power at mid-scale, mW | at most 2.0 | 0.889 analog only | tt | CI | extracted | pending (logic not included) |
+| Power at mid-scale, mW | at most 2.0 | 1.473 (analog 0.891, ring-rate flops 0.082, clock-rate logic 0.499 as a Liberty estimate) | tt | single run | extracted core, kit's cells | met (tabled) |
+| Worst setup slack of the routed logic, ns | at least 0 | 0.118 (fast corner 0.418) | slow | single run | routed | met |
+| Worst hold slack of the routed logic, ns | at least 0 | 0.116 (slow corner 0.273) | fast | single run | routed | met |
+| Routing and antenna violations | at most 0 | 0 | | single run | routed | met |
 
 The INL of the extracted core bows upward at both ends; with gear steps at a
 relative tolerance of 1e-4 it reads 1.76% at tt, and the CI deck's
 trapezoidal steps add about 0.45% there and scatter by up to 2% of span
 between neighbouring steps at ff_cold (`doc/window_study.rst`, section 10).
-Rows not yet built (the model, SNDR, the decimator, the logic bench, the flow
-and the logic's power) are on `signoff/pending` with their reasons.
+Rows not yet built (the model, SNDR, the decimator and the logic bench) are
+on `signoff/pending` with their reasons. The power row adds the ring-rate
+flops, simulated as the kit's standard cells in the power deck, and the
+clock-rate part of the logic, which OpenSTA estimates from the typical
+Liberty with the activity of a short Icarus run at mid-scale. The flow rows
+come from `make flow`, which runs the stock OpenROAD flow on the logic and
+times the routed design at the slow and fast corners with a 5% derate.
 
 signoff 1.6c stops judging the specification rows at the frequency-span row,
 because it reads the locked out-of-reach records as file names, so the rows
@@ -80,7 +88,8 @@ under `$PDK_ROOT`:
 | `make` | builds the logic's d_cosim library with vlnggen and its standard-cell netlist with Yosys |
 | `make test` | runs the Tcl and logic tests, prints `signoff/pending`, then `signoff run` on every configuration in `signoff/` |
 
-`make test` is the test command of CI (`.ci/run`). `make window` runs the
+`make test` is the test command of CI (`.ci/run`). `make flow` runs the
+OpenROAD flow of the logic on its own (`build/flow`). `make window` runs the
 window study of the ring (`doc/window_study.rst`), `make crossings` the block
 benches at the crossings of the operating range (`doc/crossings.rst`) and
 `make inl_baseline` the unlinearised baseline (`doc/inl_baseline.rst`); none
@@ -100,9 +109,9 @@ the specification not built yet, each with its reason.
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block: bias, buffer, divider, ladder, delay_cell, ring, core, channel |
-| `benches/` | ngspice decks: channel, inl, inl_baseline, loop, startup, power, and the bridge model |
+| `benches/` | ngspice decks: channel, inl, inl_baseline, loop, startup, power, the bridge model, and the activity testbench of the power bench |
 | `rtl/` | the logic in SystemVerilog, one module a file, and the co-simulation wrapper |
-| `flow/` | synthesis script |
+| `flow/` | synthesis script, and the ORFS configuration, constraints and script of the OpenROAD flow |
 | `study/` | the window study's decks and driver, and the crossings configuration |
 | `tools/` | measurement and netlist scripts in Tcl |
 | `tests/` | tcltest cases of the scripts and testbenches of the logic |
