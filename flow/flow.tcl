@@ -77,6 +77,7 @@ proc flow::corner {name} {
     report_checks -path_delay min -group_path_count 1 -format end -digits 4
     report_checks -path_delay max -digits 4
     report_checks -path_delay min -digits 4
+    report_check_types -max_slew -max_capacitance -max_fanout -min_pulse_width -violators
     puts "== end"
 }
 
