@@ -9,8 +9,9 @@ namespace eval wave {}
 # ----------------------------------------------------------------------------
 
 # Reads a file written with wr_singlescale and wr_vecnames. Returns a dict of
-# column name to list of values; the first column is the time.
-proc wave::read {path} {
+# column name to list of values; the first column is the scale, time unless
+# another is named (v-sweep for a DC sweep).
+proc wave::read {path {scale time}} {
     if {![file readable $path]} {
         error "no waveform file $path"
     }
@@ -19,8 +20,8 @@ proc wave::read {path} {
     close $channel
 
     set names [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {[llength $names] < 2 || [lindex $names 0] ne "time"} {
-        error "$path: the first line must name the columns, starting with time"
+    if {[llength $names] < 2 || [lindex $names 0] ne $scale} {
+        error "$path: the first line must name the columns, starting with $scale"
     }
     foreach name $names {
         dict set table $name {}
@@ -40,13 +41,13 @@ proc wave::read {path} {
             dict lappend table $name $value
         }
     }
-    if {[llength [dict get $table time]] < 2} {
+    if {[llength [dict get $table $scale]] < 2} {
         error "$path holds no samples"
     }
     set previous -Inf
-    foreach time [dict get $table time] {
+    foreach time [dict get $table $scale] {
         if {$time < $previous} {
-            error "$path: time runs backwards at $time"
+            error "$path: $scale runs backwards at $time"
         }
         set previous $time
     }

@@ -1,0 +1,227 @@
+# ============================================================================
+# ring.tcl -- phase spacings, crossing slope and stage noise
+# ============================================================================
+
+source [file join [file dirname [info script]] wave.tcl]
+
+namespace eval ring {}
+
+# ----------------------------------------------------------------------------
+# Edge spacings
+# ----------------------------------------------------------------------------
+
+# table holds time, vin, vls and p0 to p15. The ring starts at the first
+# rising edge of p0; skip whole periods are left out after it, and the next
+# periods whole periods are measured. Returns a dict: start (first p0 edge,
+# s), period (s), spacings (16 values, s, p(k) to p(k+1) with p15 to p0
+# last), vin and vls (means over the measured periods, V).
+proc ring::measure {table skip periods} {
+    if {![string is integer -strict $skip] || $skip < 0 || ![string is integer -strict $periods] || $periods < 1} {
+        error "skip must be a whole number and periods a positive one, not $skip and $periods"
+    }
+    set times [wave::column $table time]
+    set level [wave::midlevel [wave::column $table p0]]
+    for {set k 0} {$k < 16} {incr k} {
+        set edges($k) [wave::rising $times [wave::column $table p$k] $level]
+    }
+
+    set needed [expr {$skip + $periods + 1}]
+    if {[llength $edges(0)] < $needed} {
+        error "[llength $edges(0)] rising edges of p0, $needed needed, so the run is too short or the ring is not running"
+    }
+    set marks [lrange $edges(0) $skip [expr {$skip + $periods}]]
+
+    # Each phase must rise exactly once in every period, in index order,
+    # or the spacings would pair edges of different turns.
+    set sums [lrepeat 16 0.0]
+    foreach from [lrange $marks 0 end-1] to [lrange $marks 1 end] {
+        set previous $from
+        for {set k 1} {$k <= 16} {incr k} {
+            if {$k == 16} {
+                set inside [list $to]
+            } else {
+                set inside {}
+                foreach edge $edges($k) {
+                    if {$edge > $from && $edge <= $to} {
+                        lappend inside $edge
+                    }
+                }
+            }
+            if {[llength $inside] != 1} {
+                error "p$k rises [llength $inside] times in the period from $from s"
+            }
+            set edge [lindex $inside 0]
+            if {$edge < $previous} {
+                error "p$k rises before p[expr {$k - 1}] in the period from $from s"
+            }
+            lset sums [expr {$k - 1}] [expr {[lindex $sums $k-1] + $edge - $previous}]
+            set previous $edge
+        }
+    }
+
+    set from [lindex $marks 0]
+    set to [lindex $marks end]
+    return [dict create \
+        start    [lindex $edges(0) 0] \
+        period   [expr {($to - $from) / $periods}] \
+        spacings [lmap sum $sums {expr {$sum / $periods}}] \
+        vin      [wave::mean $times [wave::column $table vin] $from $to] \
+        vls      [wave::mean $times [wave::column $table vls] $from $to]]
+}
+
+# ----------------------------------------------------------------------------
+# Crossing slope
+# ----------------------------------------------------------------------------
+
+# Mean slope of plus - minus where it rises through zero, over the crossings
+# from the skip-th on, in V/s. The slope at each crossing is taken over the
+# two samples that straddle it.
+proc ring::crossing_slope {table plus minus skip} {
+    set times [wave::column $table time]
+    set difference [lmap a [wave::column $table $plus] b [wave::column $table $minus] {expr {$a - $b}}]
+    set slopes {}
+    set lastTime [lindex $times 0]
+    set lastValue [lindex $difference 0]
+    foreach time [lrange $times 1 end] value [lrange $difference 1 end] {
+        if {$lastValue < 0 && $value >= 0 && $time > $lastTime} {
+            lappend slopes [expr {($value - $lastValue) / ($time - $lastTime)}]
+        }
+        set lastTime $time
+        set lastValue $value
+    }
+    set used [lrange $slopes $skip end]
+    if {[llength $used] < 1} {
+        error "[llength $slopes] rising crossings of $plus - $minus, more than $skip needed"
+    }
+    return [expr {[tcl::mathop::+ {*}$used] / [llength $used]}]
+}
+
+# ----------------------------------------------------------------------------
+# Integrated noise
+# ----------------------------------------------------------------------------
+
+# table holds frequency and density (V/sqrt(Hz)) on a rising grid. Returns
+# the rms voltage over the grid, taking the power density as a power law
+# between neighbouring points (exact for white and 1/f noise).
+proc ring::rms_noise {table} {
+    set frequencies [wave::column $table frequency]
+    set densities [wave::column $table density]
+    set power 0.0
+    foreach f0 [lrange $frequencies 0 end-1] f1 [lrange $frequencies 1 end] \
+            d0 [lrange $densities 0 end-1] d1 [lrange $densities 1 end] {
+        if {$f0 <= 0 || $f1 <= $f0} {
+            error "the frequencies must be positive and rise, not $f0 then $f1"
+        }
+        if {$d0 <= 0 || $d1 <= 0} {
+            error "a density of $d0 or $d1 is no noise density"
+        }
+        set s0 [expr {$d0 * $d0}]
+        set s1 [expr {$d1 * $d1}]
+        set exponent [expr {log($s1 / $s0) / log($f1 / $f0)}]
+        if {abs($exponent + 1) < 1e-9} {
+            set power [expr {$power + $s0 * $f0 * log($f1 / $f0)}]
+        } else {
+            set power [expr {$power + $s0 * $f0 / ($exponent + 1) * (($f1 / $f0) ** ($exponent + 1) - 1)}]
+        }
+    }
+    return [expr {sqrt($power)}]
+}
+
+# ----------------------------------------------------------------------------
+# Start-up kick of the control nodes
+# ----------------------------------------------------------------------------
+
+# Mean of reference - value over each p0 period from the first-th on, count
+# periods, with the times of their middles from the first p0 edge. Returns a
+# dict of times and deficits (a list for each node).
+proc ring::deficits {table nodes references first count} {
+    set times [wave::column $table time]
+    set level [wave::midlevel [wave::column $table p0]]
+    set edges [wave::rising $times [wave::column $table p0] $level]
+    if {[llength $edges] < $first + $count + 1} {
+        error "[llength $edges] rising edges of p0, [expr {$first + $count + 1}] needed for the kick"
+    }
+    set marks [lrange $edges $first [expr {$first + $count}]]
+    set middles [lmap from [lrange $marks 0 end-1] to [lrange $marks 1 end] {
+        expr {($from + $to) / 2.0 - [lindex $edges 0]}
+    }]
+    set result [dict create times $middles]
+    foreach node $nodes reference $references {
+        set values [wave::column $table $node]
+        dict set result $node [lmap from [lrange $marks 0 end-1] to [lrange $marks 1 end] {
+            expr {$reference - [wave::mean $times $values $from $to]}
+        }]
+    }
+    return $result
+}
+
+# Precharge of each node from a run started at its operating point (the
+# first sample). Its deficit over periods first to first + count - 1 is
+# fitted as an exponential decay, which gives the kick at the first p0 edge
+# and the node's time constant. A precharge decays with the same time
+# constant from time zero, so it must be the kick grown back from the first
+# edge to zero. Returns a dict of node to {precharge tau}. A node whose
+# deficit is not positive in every period gets its first period's deficit
+# and no time constant (0).
+proc ring::kicks {table nodes first count} {
+    set references [lmap node $nodes {lindex [wave::column $table $node] 0}]
+    set found [deficits $table $nodes $references $first $count]
+    set times [dict get $found times]
+    set start [lindex [wave::rising [wave::column $table time] [wave::column $table p0] \
+        [wave::midlevel [wave::column $table p0]]] 0]
+    set result {}
+    foreach node $nodes {
+        set deficits [dict get $found $node]
+        if {[tcl::mathfunc::min {*}$deficits] <= 0} {
+            dict set result $node [list [lindex $deficits 0] 0]
+            continue
+        }
+        set n [llength $times]
+        set meanT [expr {[tcl::mathop::+ {*}$times] / $n}]
+        set logs [lmap deficit $deficits {expr {log($deficit)}}]
+        set meanL [expr {[tcl::mathop::+ {*}$logs] / $n}]
+        set stt 0.0
+        set stl 0.0
+        foreach time $times value $logs {
+            set stt [expr {$stt + ($time - $meanT) ** 2}]
+            set stl [expr {$stl + ($time - $meanT) * ($value - $meanL)}]
+        }
+        if {$stt <= 0} {
+            error "the periods of the kick fit share one time"
+        }
+        set slope [expr {$stl / $stt}]
+        if {$slope >= 0} {
+            dict set result $node [list [lindex $deficits 0] 0]
+            continue
+        }
+        set kick [expr {exp($meanL - $slope * $meanT)}]
+        set tau [expr {-1.0 / $slope}]
+        dict set result $node [list [expr {$kick * exp($start / $tau)}] $tau]
+    }
+    return $result
+}
+
+# Precharges refined from a run started at operating point + precharge
+# (precharges: a dict of node to {precharge tau}). The deficit left against
+# the operating point over periods first to first + count - 1 is grown back
+# to time zero with the node's time constant and added. Returns the same
+# form.
+proc ring::refine {table precharges first count} {
+    set nodes [dict keys $precharges]
+    set references [lmap node $nodes {
+        expr {[lindex [wave::column $table $node] 0] - [lindex [dict get $precharges $node] 0]}
+    }]
+    set found [deficits $table $nodes $references $first $count]
+    set start [lindex [wave::rising [wave::column $table time] [wave::column $table p0] \
+        [wave::midlevel [wave::column $table p0]]] 0]
+    set middle [expr {$start + [tcl::mathop::+ {*}[dict get $found times]] / [llength [dict get $found times]]}]
+    set result {}
+    foreach node $nodes {
+        lassign [dict get $precharges $node] precharge tau
+        set deficits [dict get $found $node]
+        set left [expr {[tcl::mathop::+ {*}$deficits] / [llength $deficits]}]
+        set growth [expr {$tau > 0 ? exp($middle / $tau) : 1.0}]
+        dict set result $node [list [expr {$precharge + $left * $growth}] $tau]
+    }
+    return $result
+}
