@@ -1,4 +1,4 @@
-buffer offset and gain in the channel, bridge midpoint swept
+buffer offset and gain, and the operating points of the ring runs
 * ============================================================================
 * buffers.sp -- DC sweep of the bridge midpoint through the channel
 * ============================================================================
@@ -42,9 +42,18 @@ let bridge = v(bridge)
 let vin = v(xdut.vin)
 let vls = v(xdut.vls)
 let tap = v(xdut.tap)
+let vleg = v(xdut.xcore.vleg)
+let ctl1 = v(xdut.xcore.ctl1)
+let ctl2 = v(xdut.xcore.ctl2)
+let ctl3 = v(xdut.xcore.ctl3)
+let ctl4 = v(xdut.xcore.ctl4)
+let ctl5 = v(xdut.xcore.ctl5)
+let ctl6 = v(xdut.xcore.ctl6)
+let ctl7 = v(xdut.xcore.ctl7)
+let ctl8 = v(xdut.xcore.ctl8)
 set wr_singlescale
 set wr_vecnames
-wrdata buffers.txt bridge vin vls tap
+wrdata buffers.txt bridge vin vls tap vleg ctl1 ctl2 ctl3 ctl4 ctl5 ctl6 ctl7 ctl8
 .endc
 
 .end

@@ -41,11 +41,12 @@ Xdut  mid p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 vdda vdd 0 chann
 * ----------------------------------------------------------------------------
 
 * Every input starts from its own operating point, so buffers and ladder
-* begin settled. A starting ring pulls 10 to 40 mV of gate charge out of the
-* ladder nodes and the leg filter, which return over 15 to 45 ns, far longer
-* than the run. Each of those nodes is therefore started above its operating
-* point by its measured kick (the ic_ parameters, set per input below), so
-* that it lands near its operating point once the ring runs.
+* begin settled. A starting ring pulls the ladder nodes and the leg filter
+* down by up to 40 mV (ff_hot), and they return with time constants of 13 to
+* 30 ns, far longer than the run. Each of those nodes is therefore started
+* above its operating point by its measured kick (the ic_ parameters, set
+* per input from the DC sweep's operating point), so that it lands near its
+* operating point once the ring runs.
 .ic v(xdut.xcore.vleg)={ic_vleg}
 .ic v(xdut.xcore.ctl1)={ic_ctl1} v(xdut.xcore.ctl2)={ic_ctl2} v(xdut.xcore.ctl3)={ic_ctl3} v(xdut.xcore.ctl4)={ic_ctl4}
 .ic v(xdut.xcore.ctl5)={ic_ctl5} v(xdut.xcore.ctl6)={ic_ctl6} v(xdut.xcore.ctl7)={ic_ctl7} v(xdut.xcore.ctl8)={ic_ctl8}

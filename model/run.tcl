@@ -65,7 +65,9 @@ proc model::deck {template name fields} {
 }
 
 # ngspice in batch. A failed run in a .control block still exits 0, so the
-# log is searched as well, and the expected outputs must be there.
+# log is searched as well, and the expected outputs must be there. An
+# operating point that falls back to a transient one fails too, because it
+# leaves the ring in an unknown state.
 proc model::spice {deck outputs} {
     set log [file rootname $deck].log
     foreach output $outputs {
@@ -75,7 +77,7 @@ proc model::spice {deck outputs} {
     set failed [catch {exec ngspice -b $deck > $log 2>@1}]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     set text [slurp $log]
-    foreach pattern {{(?m)^Error} {(?im)error:} {(?i)timestep too small} {(?i)simulation\(s\) aborted} {(?i)no convergence}} {
+    foreach pattern {{(?m)^Error} {(?im)error:} {(?i)timestep too small} {(?i)simulation\(s\) aborted} {(?i)no convergence} {(?i)transient op started}} {
         if {[regexp $pattern $text line]} {
             error "$deck: ngspice reports '$line' (see $log)"
         }
@@ -96,7 +98,7 @@ proc model::figure {name value} {
     if {![string is double -strict $value] || $value != $value} {
         error "figure $name is '$value'"
     }
-    puts [format "%s = %.6g" $name $value]
+    puts [format "%s = %.8g" $name $value]
 }
 
 # ----------------------------------------------------------------------------
@@ -105,7 +107,7 @@ proc model::figure {name value} {
 
 # Fit inputs: eight midpoints from 0.3 to 0.7 VDD in equal steps. Check
 # inputs: the middle of each step, and a quarter step in from both ends,
-# where a bow is steepest.
+# where a bow is steepest. All lie on the DC sweep's grid of 0.4/28 VDD.
 proc model::inputs {} {
     set fit {}
     set check {}
@@ -147,40 +149,55 @@ proc model::channel {path} {
     write $path "* channel level of cells/channel.spice\n$body\n"
 }
 
+# DC sweep over every input of the ring runs (steps of 0.4/28 VDD), for the
+# buffers' lines and the operating points that the ring runs start from
 proc model::buffers {fields vdd} {
     set fields [dict merge $fields [dict create \
-        FROM [format %.6f [expr {0.3 * $vdd}]] \
-        TO   [format %.6f [expr {0.7 * $vdd + 1e-6}]] \
-        STEP [format %.6f [expr {0.025 * $vdd}]]]]
+        FROM [format %.9g [expr {0.3 * $vdd}]] \
+        TO   [format %.9g [expr {0.7 * $vdd + 1e-6}]] \
+        STEP [format %.9g [expr {0.4 / 28 * $vdd}]]]]
     set seconds [spice [deck buffers.sp buffers.sp $fields] buffers.txt]
     set table [wave::read buffers.txt v-sweep]
     set bridge [wave::column $table bridge]
     set vin [wave::column $table vin]
     set vls [wave::column $table vls]
-    if {[llength $bridge] != 17} {
-        error "buffers.txt holds [llength $bridge] points of the sweep, 17 expected"
+    if {[llength $bridge] != 29} {
+        error "buffers.txt holds [llength $bridge] points of the sweep, 29 expected"
     }
     set centre [expr {$vdd / 2.0}]
     set tap [expr {0.575 * $vdd}]
     set input [transfer::line [lmap b $bridge v $vin {list [expr {$b - $centre}] [expr {$v - $centre}]}]]
     set level [transfer::line [lmap v $vin l $vls {list [expr {$v - $centre}] [expr {$l - $tap}]}]]
-    return [dict create seconds $seconds tap $tap \
+    return [dict create seconds $seconds tap $tap table $table \
         input_gain [dict get $input slope] input_offset [dict get $input intercept] \
         input_worst [dict get $input worst] \
         level_slope [dict get $level slope] level_offset [dict get $level intercept]]
 }
 
+# Node voltage of the DC sweep at a bridge midpoint of the sweep
+proc model::operating {sweep node bridge} {
+    set index 0
+    foreach value [wave::column $sweep bridge] {
+        if {abs($value - $bridge) < 1e-5} {
+            return [lindex [wave::column $sweep $node] $index]
+        }
+        incr index
+    }
+    error "the DC sweep has no point at $bridge V"
+}
+
 # One ngspice run over a list of inputs, each from its operating point with
 # its control nodes raised by their kicks (a dict of node to volts)
-proc model::ring_runs {fields levels stop name precharges} {
+proc model::ring_runs {fields levels stop name precharges sweep vdd} {
     variable skip
     variable periods
     set stop [format %.4g $stop]
     set block {}
     foreach level $levels {
-        lappend block "* input $level VDD" "alterparam level = $level" reset op
+        lappend block "* input $level VDD" "alterparam level = $level"
         dict for {node kick} $precharges {
-            lappend block "let start = v(xdut.xcore.$node) + [format %.6g $kick]" "alterparam ic_$node = \$&start"
+            set start [expr {[operating $sweep $node [expr {$level * $vdd}]] + $kick}]
+            lappend block "alterparam ic_$node = [format %.6f $start]"
         }
         lappend block reset "tran 10p $stop 0 10p" \
             "let vin = v(xdut.vin)" "let vls = v(xdut.vls)" "let vleg = v(xdut.xcore.vleg)"
@@ -321,18 +338,19 @@ proc model::main {} {
     set all [lsort -real [concat $fit $check]]
     set lowest [lindex $all 0]
     set zero [dict create {*}[concat {*}[lmap node $nodes {list $node 0}]]]
-    lassign [ring_runs $fields [list $lowest] $first_stop ring_kick.sp $zero] kickSeconds results
+    set sweep [dict get $buffers table]
+    lassign [ring_runs $fields [list $lowest] $first_stop ring_kick.sp $zero $sweep $vdd] kickSeconds results
     set first [ring::kicks [dict get $results $lowest table] $nodes 1 3]
     file rename -force ring_$lowest.txt ring_kick.txt
     lassign [ring_runs $fields [list $lowest] $first_stop ring_refine.sp \
-        [dict map {node value} $first {lindex $value 0}]] refineSeconds results
+        [dict map {node value} $first {lindex $value 0}] $sweep $vdd] refineSeconds results
     set precharges [dict map {node value} [ring::refine [dict get $results $lowest table] $first $skip $periods] {
         lindex $value 0
     }]
     file rename -force ring_$lowest.txt ring_refine.txt
     set slowest [dict get $results $lowest]
     set stop [expr {[dict get $slowest start] + ($skip + $periods + 0.7) * [dict get $slowest period] + 0.5e-9}]
-    lassign [ring_runs $fields $all $stop ring_in_place.sp $precharges] ringSeconds results
+    lassign [ring_runs $fields $all $stop ring_in_place.sp $precharges $sweep $vdd] ringSeconds results
     puts [format "ring runs stop at %.1f ns; kicks in mV: %s" [expr {$stop * 1e9}] \
         [join [lmap {node kick} $precharges {format "%s %.2f" $node [expr {$kick * 1e3}]}] ", "]]
 

@@ -102,6 +102,7 @@ the specification not built yet, each with its reason.
 | `cells/` | one SPICE subcircuit a block: bias, buffer, divider, ladder, delay_cell, ring, core, channel |
 | `benches/` | ngspice decks: channel, inl, inl_baseline, loop, startup, power, and the bridge model |
 | `rtl/` | the logic in SystemVerilog, one module a file, and the co-simulation wrapper |
+| `model/` | the real-number model of the channel and its testbench, the ring edge model, and the block-run decks and driver of the `model` bench |
 | `flow/` | synthesis script |
 | `study/` | the window study's decks and driver, and the crossings configuration |
 | `tools/` | measurement and netlist scripts in Tcl |
