@@ -51,8 +51,8 @@ The INL of the extracted core bows upward at both ends; with gear steps at a
 relative tolerance of 1e-4 it reads 1.76% at tt, and the CI deck's
 trapezoidal steps add about 0.45% there and scatter by up to 2% of span
 between neighbouring steps at ff_cold (`doc/window_study.rst`, section 10).
-Rows not yet built (the model, SNDR, the decimator, the logic bench, the flow
-and the logic's power) are on `signoff/pending` with their reasons.
+Rows not yet built or not met (SNDR at tt, the decimator, the logic bench,
+the flow and the logic's power) are on `signoff/pending` with their reasons.
 
 signoff 1.6c stops judging the specification rows at the frequency-span row,
 because it reads the locked out-of-reach records as file names, so the rows
