@@ -54,8 +54,7 @@ The INL of the extracted core bows upward at both ends; with gear steps at a
 relative tolerance of 1e-4 it reads 1.76% at tt, and the CI deck's
 trapezoidal steps add about 0.45% there and scatter by up to 2% of span
 between neighbouring steps at ff_cold (`doc/window_study.rst`, section 10).
-Rows not yet built (the model and SNDR) are on `signoff/pending` with their
-reasons.
+SNDR at tt, not met yet, is on `signoff/pending` with its reason.
 
 The logic bench (`tclsh tb/logic.tcl`, RTL in Icarus around the ring model)
 reads `failures = 0` and `unknown_outputs = 0`. It runs the decimator
@@ -119,6 +118,7 @@ the specification not built yet, each with its reason.
 | `cells/` | one SPICE subcircuit a block: bias, buffer, divider, ladder, delay_cell, ring, core, channel |
 | `benches/` | ngspice decks: channel, inl, inl_baseline, loop, startup, power, the bridge model, and the activity testbench of the power bench |
 | `rtl/` | the logic in SystemVerilog, one module a file, and the co-simulation wrapper |
+| `model/` | the real-number model of the channel and its testbench, the ring edge model, and the block-run decks and driver of the `model` bench |
 | `flow/` | synthesis script, and the ORFS configuration, constraints and script of the OpenROAD flow |
 | `study/` | the window study's decks and driver, and the crossings configuration |
 | `tools/` | measurement and netlist scripts in Tcl |
