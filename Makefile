@@ -12,7 +12,7 @@ CELLS_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdce
 TESTS       := $(BUILD)/tests/logic
 MAGICRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all cosim logic layout flow test tools-test logic-test signoff window inl_baseline bias_states crossings clean
+.PHONY: all cosim logic layout flow plots test tools-test logic-test signoff window inl_baseline bias_states crossings clean
 
 all: cosim logic layout
 
@@ -151,6 +151,13 @@ CROSSING_CORNERS := ss_hot_lv,ff_cold_lv,ff_hot_lv,ss_cold_hv,ss_hot_hv,ss_cold_
 crossings: layout
 	signoff sim study/crossings.toml loop startup inl --corner $(CROSSING_CORNERS) \
 	    --samples 0 -j $(JOBS) --out $(BUILD)/crossings
+
+# Datasheet plots from the last signoff run of the channel and the layout
+# picture (doc/datasheet.rst)
+plots: layout
+	tclsh tools/plot.tcl transfer $(BUILD)/signoff/orgringbridge doc/transfer.png
+	tclsh tools/plot.tcl spectrum $(BUILD)/signoff/orgringbridge doc/spectrum.png
+	klayout -zz -r layout/picture.py -rd gds=$(BUILD)/layout/core.gds -rd png=doc/core_layout.png
 
 clean:
 	rm -rf $(BUILD)

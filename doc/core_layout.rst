@@ -40,11 +40,12 @@ Ring                     105.7 by 18.3, eight      bottom, in a p-tap ring
 
 The 26 units of the ladder and the one unit of the leg filter are rppd of
 1 um by 77 um, bar contacts off, in one row at the pitch of the kit's arrays
-(1.48 um), with a dummy at each end. The two units of every 2R lie mirrored
-about the middle of the row, so that each 2R has its centroid there. The
+(1.48 um), with a dummy at each end. The two units of every shunt lie
+mirrored about the middle of the row, so that each shunt has its centroid
+there; the shunt at ctl7 joins its two units in parallel (R/2). The
 eight series units and the leg filter's unit fill the middle, the leg unit
 exactly at the centre with four series units on each side. A linear gradient
-along the row then leaves every 2R at exactly two units, and the series
+along the row then leaves every shunt at exactly its nominal value, and the series
 units, all within four pitches of the middle, see little of it. Both dummies
 end on vls at both ends.
 

@@ -126,6 +126,21 @@ its cause and its fix.
        synchronisers and two clocks more, and needs a moving total around
        each code. A test starts the ring 0.5 us after reset and stops it
        for 15 clocks
+   * - With a ring at exactly 100 MHz and a late reset release, code_valid
+       rose one clock late in the logic bench (15 failed checks)
+     - The counter and both holding registers left reset at 0, a state the
+       ring never reaches, so the total fell back by 64 at the third phase[0]
+       edge after the release
+     - The count leaves reset at 1, with stage 0 holding its bit inverted,
+       so every stage is still a flop with a reset to 0
+   * - The flow read a setup slack of -0.147 ns at the slow corner on the
+       sampler's copy of the counter's lowest bit
+     - Synthesis merges stage 0 with held_fall[0], which loads the same bit
+       on the same edge, so the generated clock ripple_1 sits on that copy,
+       and its path to the sampler was timed from the p0 edge through the
+       clock's source latency
+     - The copy is bounded as data from its own clock pin, and the path from
+       the generated clock's source to the first stages is cut in the SDC
 
 3. Benches and measurements
 ===========================

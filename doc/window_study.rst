@@ -517,7 +517,47 @@ Frequency span, every corner   400 MHz   41.5 MHz at ff_hot (extracted core); ou
 Stretch INL, every corner      0.5%      0.74% at ff_hot (extracted core)
 =============================  ========  ===========================================
 
-Four attempts at the linearity of this design are recorded (sections 4.1,
-4.2, 6.2 and 10.3), so the INL rows stay pending with the figures above. A
-top weight below one half, which section 4.2 suggests lowers the upward
-bow, needs a new ladder layout and has not been tried.
+Four attempts at the linearity of this design were recorded by then
+(sections 4.1, 4.2, 6.2 and 10.3), and the fifth, lighter lower stages, is
+in section 11.
+
+11. Attempt 5: lighter lower stages
+===================================
+
+The model bench (``model/run.tcl``) runs the extracted core in the channel at
+17 inputs with gear steps at reltol 1e-4 and a 10 ps step limit, so it
+measures the bow without the CI deck's trapezoidal error, in about 3.5 CPU
+minutes a corner. With it the shunt at ctl7 was tried as one unit (R) and as
+its two units in parallel (R/2) in place of 2R. Both lower the weights of
+stages 1 to 7 against stage 8: with R stage 8 keeps 0.95 of its weight and
+the others 0.76, with R/2 0.90 and 0.52. The following table gives the
+model's INL (best-fit line over 17 steps), the INL of the core's own
+frequencies at the same inputs, the span and the model's SNDR, from single
+runs of ``signoff sim signoff/orgringbridge.toml model --corner C --samples 0``
+on each drawn ladder.
+
+=======  ========  ==============  ===============  ==========  =========
+Shunt    Corner    Model INL (%)   Core INL (%)     Span (MHz)  SNDR (dB)
+=======  ========  ==============  ===============  ==========  =========
+2R       tt        1.87            1.66             67.2        35.90
+2R       ss_cold   0.87            0.78             51.6        46.45
+2R       ff_hot    0.85            0.75             43.9        47.80
+2R       ff_cold   1.43            1.26             143.0       39.27
+R        tt        1.47            1.31             58.2        37.92
+R        ss_cold   0.41            0.37             44.8        57.07
+R        ff_hot    0.49            0.44             38.0        54.24
+R        ff_cold   1.01            0.88             124.4       42.09
+R/2      tt        1.00            0.89             48.9        41.14
+R/2      ss_cold   0.36            0.32             37.7        50.44
+R/2      ff_hot    0.18            0.15             32.0        57.34
+R/2      ff_cold   0.55            0.46             104.7       47.79
+=======  ========  ==============  ===============  ==========  =========
+
+The bow falls at every corner as the lower stages get lighter, about 3.6%
+of span at tt for each unit of summed weight taken from stages 1 to 7, and
+the span falls with it. The ladder now has R/2 at ctl7 (its two units in
+parallel, no new layout area), which halves the INL at tt and puts the SNDR
+above 36 dB at every corner in these runs. The CI deck adds its trapezoidal
+error on top, so the inl row is judged there. Lighter lower stages still
+would need more units at ctl7 or a second parallel shunt, and the span,
+already out of reach, would shrink again.

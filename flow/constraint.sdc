@@ -19,10 +19,11 @@ create_clock -name p8 -period $ring_period -waveform [list [expr {$ring_period /
 
 # Divided ring clocks are created once the tree is built, because a generated
 # clock on a divider's own output stops the tree builder. Their few sinks are
-# buffered by repair_design instead. Each ripple clock sits on the inverter
-# that feeds its stage's D pin and the next stage's clock pin.
-proc stage_inverter {stage} {
-    set net [get_nets -of_objects [get_pins [format {u_ripple.g_stage[%d].q*/D} $stage]]]
+# buffered by repair_design instead. Each ripple clock sits on the cell
+# that drives the next stage's clock pin, because synthesis merges stage 0
+# with the holding register that copies it on the same edge.
+proc stage_clock {stage} {
+    set net [get_nets -of_objects [get_pins [format {u_ripple.g_stage[%d].q*/CLK} [expr {$stage + 1}]]]]
     get_pins -of_objects $net -filter "direction == output"
 }
 
@@ -30,11 +31,11 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
     create_generated_clock -name ring_quarter -source [get_ports {phase[0]}] -divide_by 4 \
         [get_pins {u_prescaler.gray[1]*/Q}]
     create_generated_clock -name ripple_1 -source [get_pins {u_prescaler.gray[1]*/Q}] \
-        -master_clock ring_quarter -edges {2 4 6} [stage_inverter 0]
-    create_generated_clock -name ripple_2 -source [stage_inverter 0] \
-        -master_clock ripple_1 -edges {1 3 5} [stage_inverter 1]
-    create_generated_clock -name ripple_3 -source [stage_inverter 1] \
-        -master_clock ripple_2 -edges {1 3 5} [stage_inverter 2]
+        -master_clock ring_quarter -edges {2 4 6} [stage_clock 0]
+    create_generated_clock -name ripple_2 -source [stage_clock 0] \
+        -master_clock ripple_1 -edges {1 3 5} [stage_clock 1]
+    create_generated_clock -name ripple_3 -source [stage_clock 1] \
+        -master_clock ripple_2 -edges {1 3 5} [stage_clock 2]
     set_propagated_clock [all_clocks]
 }
 
@@ -86,7 +87,13 @@ set_false_path -hold -from $ring_reset -to [get_pins {u_ripple.*/RESET_B}]
 set first_stages [get_pins {u_sampler.meta*/D}]
 set ring_clocks  [get_clocks {p0 p8}]
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
-    set ring_clocks [get_clocks {p0 p8 ring_quarter ripple_1 ripple_2 ripple_3}]
+    set ring_clocks [get_clocks {p0 p8 ring_quarter ripple_2 ripple_3}]
+
+    # Synthesis merges stage 0 of the counter with held_fall[0], which loads
+    # the same bit on the same edge, so ripple_1 sits on that copy's output.
+    # The copy is bounded as data from its clock pin (ring_quarter), and the
+    # path from the generated clock's source is cut.
+    set_false_path -from [get_clocks ripple_1] -to $first_stages
 }
 
 set_max_delay $ring_period -ignore_clock_latency -from $ring_clocks -to $first_stages

@@ -36,9 +36,10 @@ set cap_rows {
 }
 
 # Unit row from left to right, with the nets at the top and bottom ends. The
-# two units of each 2R lie mirrored about the middle of the row, so both
+# two units of each shunt lie mirrored about the middle of the row, so both
 # share one centroid, and the series units and the leg filter's unit fill the
-# middle. The dummies end on vls at both ends.
+# middle. The shunt at ctl7 is its two units in parallel. The dummies end on
+# vls at both ends.
 #          top    bottom
 set row {
     dummy  vls    vls
@@ -49,7 +50,7 @@ set row {
     Rs4a   s4     ctl4
     Rs5a   ctl5   s5
     Rs6a   s6     ctl6
-    Rs7a   ctl7   s7
+    Rs7a   ctl7   vls
     Rs8a   s8     ctl8
     Rc8    vin    ctl8
     Rc7    ctl7   ctl8
@@ -61,7 +62,7 @@ set row {
     Rc2    ctl3   ctl2
     Rc1    ctl1   ctl2
     Rs8b   s8     vls
-    Rs7b   vls    s7
+    Rs7b   vls    ctl7
     Rs6b   s6     vls
     Rs5b   vls    s5
     Rs4b   s4     vls
@@ -74,7 +75,7 @@ set row {
 
 # Tracks above the row (outwards) and below it, down to the ring
 set top_tracks    {s8 s6 s4 s2 ctl1 ctl3 ctl5 ctl7 vls vin}
-set bottom_tracks {t1 s1 s3 s5 s7 vls ctl8 ctl7 ctl6 ctl5 ctl4 ctl3 ctl2 ctl1 vleg vss}
+set bottom_tracks {t1 s1 s3 s5 vls ctl8 ctl7 ctl6 ctl5 ctl4 ctl3 ctl2 ctl1 vleg vss}
 
 # Ring order along the row, folded so that every stage drives a stage at
 # most two places away, and the lanes of each stage's outputs a and b. The

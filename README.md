@@ -3,7 +3,7 @@
 orgringbridge is a resistive-bridge sensor channel on IHP SG13G2 for
 position-sensor interface chips. It digitises the midpoint of a
 tunnel-magnetoresistive half-bridge with an open-loop ring-VCO converter. An
-inverse R-2R network spreads binary-weighted copies of the input, set around a
+inverse R-2R network spreads weighted copies of the input, set around a
 level-select voltage V_LS, across the eight delay cells of the ring, so that
 the ring's frequency follows the input more linearly than a ring driven by the
 input alone. The phase that the ring advances in each 40 ns clock period is
@@ -16,7 +16,7 @@ the channel's code.
        |                                       |
        +-- rppd divider -- tap --> [buffer] -- vls
                                                |
-          core:  ladder (inverse R-2R, 26 rppd units) -> ctl1 .. ctl7, ctl8 = vin
+          core:  ladder (inverse R-2R, 26 rppd units, R/2 at ctl7) -> ctl1 .. ctl8
                  ring (8 pseudo-differential current-starved cells)
                  phase buffers -> p0 .. p15
                                                |
