@@ -41,8 +41,10 @@ The findings and their status are listed in the following table.
        its upper bit, two holding registers on opposite edges of that bit,
        the copy chosen by the sampled Gray state
      - Logic test ``tests/logic`` (exists, Icarus, with delays on the
-       prescaler and ripple flops); rows ``logic_bench``, ``flow_setup`` and
-       ``flow_hold`` (not built yet, pending)
+       prescaler and ripple flops); rows ``logic_bench`` (exists, the
+       model's ring with the slow and fast Liberty delays, 1.25 to 10 ns),
+       ``flow_setup`` and ``flow_hold`` (exist, p0 at 1.25 ns and the
+       prescaler bit at 5 ns, routed)
    * - DR2
      - The published ladder weights pass 12% of the input to the ring on
        average, so the frequency span stays at 200 to 370 MHz.
@@ -58,8 +60,10 @@ The findings and their status are listed in the following table.
      - Blocks ``f_min`` at ss_cold
      - Parallel starving leg gated by V_LS in every cell; any tap is set
        once at 27 C and 1.2 V
-     - Rows ``f_min`` and ``inl`` at ss_cold (exist, unmet); crossing runs
-       of the block benches (not run yet, pending)
+     - Rows ``f_min`` and ``inl`` at ss_cold (exist, met: 157.7 MHz and
+       0.19% in the whole CI run of commit af4a7f8); crossing runs of the
+       block benches (``make crossings``, run with the earlier ladder,
+       pending)
    * - DR4
      - An sg13_hv PMOS load on VDD needs 1.21 V of gate drive, more than
        1.08 V can give, so the top of the transfer folds at ss_cold.
@@ -86,14 +90,15 @@ The findings and their status are listed in the following table.
        co-simulation leaves out about 0.4 mW.
      - Degrades margin, mislabels the power row
      - Logic simulated as the kit's standard-cell SPICE in the power bench
-     - ``power``, which prints its parts (exists, without the logic yet,
-       pending)
+     - ``power``, which prints its parts (exists; the ring-rate flops as
+       the kit's cells, the clock-rate logic as a Liberty estimate)
    * - DR8
      - A 1% bow gives HD2 near -42.5 dBc at -6 dBFS, and a tone above 25 kHz
        puts HD2 out of band.
      - Degrades margin of ``sndr``
      - Distortion budgeted as a bow, tone below 16 kHz
-     - Rows ``sndr`` and ``sndr_stretch`` (model not built yet, pending)
+     - Rows ``sndr`` and ``sndr_stretch`` (exist, model bench, tone of
+       15.43 kHz)
    * - DR9
      - At least 23 ring transients at the 10-minute run ceiling fill the
        30-minute CI aim.
@@ -138,9 +143,10 @@ The findings and their status are listed in the following table.
        f_min at ss_cold to 132 MHz but raises its INL to 4.3% and does not
        help the span. Without a tap there is no trim port. The crossings
        ff at 125 C and 1.08 V, and ss at 1.32 V hot and cold, are run
-     - ``make crossings`` (exists, ``doc/crossings.rst``): the ring stays
-       within 119.5 to 611.4 MHz at the eight crossings; two start-up runs
-       are not yet rerun with the present deck (pending)
+     - ``make crossings`` (exists, ``doc/crossings.rst``): with the earlier
+       ladder the ring stays within 119.5 to 611.4 MHz at the eight
+       crossings; two start-up runs and the present ladder are not yet
+       rerun (pending)
    * - R2.5
      - The loop bench named no input level. At 0.7 VDD the second stage of a
        buffer has least current, so a mid-scale run can pass while the top of
@@ -288,7 +294,8 @@ following table.
      - Blocks ``model_agreement``
      - Each stage's delay in place from the extracted core's phase spacings
        at eight inputs a corner
-     - ``model`` at every corner (not built yet, pending)
+     - ``model`` at every corner (exists; 0.008 to 0.061% of span at the
+       nine check inputs in the whole CI run of commit af4a7f8)
    * - AR5
      - The first cut's INL runs alone take 185 of the 240 CPU minutes that
        30 minutes on 8 cores give.
@@ -390,6 +397,29 @@ ff_cold the change is more than a tenth of the margin to the 1.0% limit, so
 the INL figures of CI carry about 0.2% of span of numerical error until the
 span grows, and a corner whose INL comes within 0.3% of a limit is to be
 confirmed with gear at 1e-4 outside CI.
+
+With the model, logic, flow and the logic's power added, the whole CI run
+of commit 9bf0eac took 1623 s on 8 cores. The following table gives each
+bench's summed wall time over its runs there, from signoff's logs, eight
+runs at once; others are ``loop``, ``logic`` and the planted faults' runs.
+
+=========  ======  ===========  ============
+Bench      Runs    Sum (min)    Longest (s)
+=========  ======  ===========  ============
+inl        14      76.5         469
+channel    4       37.6         802
+startup    4       25.9         537
+model      4       12.8         214
+flow       1       4.8          287
+power      1       3.2          194
+others             0.7          9
+=========  ======  ===========  ============
+
+The runs add up to 161.7 minutes, and 4.6 more for the core's own
+configuration, against the 180 that CI may take. The model bench is not
+planted with a fault, which would rerun it at every corner (section 11.1 of
+the window study gives the INL step size that the remaining budget cannot
+buy).
 
 signoff starts a configuration's runs in the order of its rows, which the
 locked limits file sets, and has no key for another order. The ``inl`` rows

@@ -258,6 +258,23 @@ its cause and its fix.
      - Trapezoidal steps of up to 1 ns; gear steps, reltol 1e-3 or shorter
        steps all reach the end, so the stop is numerical
      - Ramp steps of at most 0.2 ns, with KLU
+   * - The power run stopped at 141 ns with "timestep too small" on node
+       mid in the whole CI run of commit af4a7f8, so the row had no figure
+     - The deck solved with the default sparse solver, and the ladder with
+       R/2 at ctl7 changed the operating point of the run
+     - KLU in the power deck, as in the other decks; the run then ends at
+       450 ns in 182 s
+   * - The flow bench passed its 5-minute time-out in detailed routing in
+       the same CI run
+     - The flow takes about 5 minutes alone and longer beside seven other
+       runs
+     - A time-out of 12 minutes
+   * - The INL deck read 1.22% at ff_cold with an error profile that jumps
+       between neighbouring steps, where the model bench reads 0.47%
+     - Trapezoidal steps of up to 50 ps against phase intervals of about
+       100 ps at 600 MHz
+     - None in CI, whose budget the finer steps exceed; 20 ps steps read
+       0.46% (doc/window_study.rst, section 11.1)
 
 4. Layout
 =========

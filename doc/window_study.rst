@@ -561,3 +561,30 @@ above 36 dB at every corner in these runs. The CI deck adds its trapezoidal
 error on top, so the inl row is judged there. Lighter lower stages still
 would need more units at ctl7 or a second parallel shunt, and the span,
 already out of reach, would shrink again.
+
+11.1 Step size of the INL deck
+------------------------------
+
+With the present ladder the whole CI run of commit af4a7f8 reads 1.14% at
+tt and 1.22% at ff_cold in the INL deck, whose trapezoidal steps are limited
+to 50 ps. The same deck with a smaller step limit, run once outside CI from
+that run's folders, gives the figures in the following table.
+
+=========  ===========  ========  ===========  ===========  ==========
+Corner     Step limit   INL (%)   f_min (MHz)  f_max (MHz)  CPU (s)
+=========  ===========  ========  ===========  ===========  ==========
+tt         50 ps (CI)   1.14      246.4        294.1        385 (a)
+tt         30 ps        0.99      247.0        294.3        450
+tt         20 ps        0.92      247.1        294.4        637
+ff_cold    50 ps (CI)   1.22      489.3        600.1        539 (a)
+ff_cold    20 ps        0.46      486.0        587.4        696
+=========  ===========  ========  ===========  ===========  ==========
+
+(a) Wall time in CI beside seven other runs.
+
+With 20 ps steps the ff_cold profile is a smooth bow and both corners
+agree with the model bench (0.89% and 0.47%), so the circuit meets the 1.0%
+row at every corner and the CI deck's misses are its steps'. A 20 ps limit
+on all fourteen INL runs would add about 60 CPU minutes and a 30 ps limit
+about 25, against a CI budget of 180 CPU minutes that the runs already fill,
+so the deck keeps 50 ps and the row stays pending with these figures.

@@ -15,6 +15,7 @@
 # worst peak-to-peak value within a window.
 
 source [file join [file dirname [info script]] wave.tcl]
+source [file join [file dirname [info script]] transfer.tcl]
 
 namespace eval inl {
     variable defaults {-preset 200e-9 -step 200e-9 -steps 17 -window 100e-9}
@@ -80,26 +81,11 @@ proc inl::figures {points} {
     if {$count < 3} {
         error "$count points are too few for a line"
     }
-    set sumX 0.0
-    set sumY 0.0
-    foreach point $points {
-        lassign $point x y
-        set sumX [expr {$sumX + $x}]
-        set sumY [expr {$sumY + $y}]
+    if {[catch {transfer::line $points} fit]} {
+        error "no line through the steps: $fit"
     }
-    set meanX [expr {$sumX / $count}]
-    set meanY [expr {$sumY / $count}]
-    set sxx 0.0
-    set sxy 0.0
-    foreach point $points {
-        lassign $point x y
-        set sxx [expr {$sxx + ($x - $meanX) ** 2}]
-        set sxy [expr {$sxy + ($x - $meanX) * ($y - $meanY)}]
-    }
-    if {$sxx <= 0} {
-        error "the input did not move between steps"
-    }
-    set slope [expr {$sxy / $sxx}]
+    set slope [dict get $fit slope]
+    set intercept [dict get $fit intercept]
 
     set inputs [lsort -real [lmap point $points {lindex $point 0}]]
     set frequencies [lsort -real [lmap point $points {lindex $point 1}]]
@@ -111,7 +97,7 @@ proc inl::figures {points} {
     set errors {}
     foreach point $points {
         lassign $point x y
-        set error [expr {$y - ($meanY + $slope * ($x - $meanX))}]
+        set error [expr {$y - $intercept - $slope * $x}]
         lappend errors $error
         set worst [expr {max($worst, abs($error))}]
     }
