@@ -275,6 +275,16 @@ its cause and its fix.
        100 ps at 600 MHz
      - None in CI, whose budget the finer steps exceed; 20 ps steps read
        0.46% (doc/window_study.rst, section 11.1)
+   * - On a trial of the leg gates on vin as the planted model fault, the
+       model bench stopped at ss_cold with four rising edges of p0 where
+       its kick run needs five
+     - The kick runs at the lowest input last a fixed 40 ns, so a ring
+       below about 120 MHz there gives no kick. With the legs on vin they
+       are off at 0.3 VDD, and the ring ran at 96 MHz (single model
+       bench runs with the slip applied to commit bd6c3a2)
+     - None in the bench. That slip is not planted, because its runs at the
+       other corners already took 296 to 321 s of the bench's 6 minutes.
+       The ctl3 shunt returned to vin is planted instead
 
 4. Layout
 =========
