@@ -91,23 +91,37 @@ Cp15 p15 0 27f
 * Runs
 * ----------------------------------------------------------------------------
 
-* Trapezoidal steps at reltol 2e-3, with steps of at most 0.2 ns in the ramp
+* Trapezoidal steps at reltol 2e-3, with steps of at most 0.5 ns in the ramp
 * run and 100 ps in the latched runs, where the step control sets them anyway
 * once the ring runs. These runs only ask when the ring runs and the bias
-* settles, which moves by under 0.01 ns against reltol 1e-3. A latched run
-* of 0.6 us can show a start anywhere within the 0.5 us that the row allows.
-* With steps of up to 1 ns the ramp run stopped at "timestep too small" on
-* node mid at ss, -40 C, 1.32 V and with best-case passives at ss_cold; at
-* 0.2 ns with KLU it ends at both, in about the time that 1 ns took at tt.
+* settles. A latched run of 0.6 us can show a start anywhere within the
+* 0.5 us that the row allows. Looser tolerances stop the ramp run at
+* "timestep too small" on node mid (reltol 5e-3 at ff_cold, and 1 ns steps
+* at ss, -40 C, 1.32 V and at ss_cold with best-case passives).
 .option method=trap reltol=2e-3 klu
 
 .control
+set num_threads=1
 save p0 vdd vin vls i(vmin) i(vmls)
 set wr_singlescale
 set wr_vecnames
 
 * supplies ramp together, input at the bottom of the range
-tran 1n 10.6u 0 0.2n
+* The ramp run pauses 100 ns after the ramp. A ring that rises at least ten
+* times in those 100 ns (100 MHz, the lowest frequency of the window) has
+* started, so the run ends there. Any other run goes on to 10.6 us, and the
+* post script judges the record either way.
+stop when time > 10.1u
+tran 1n 10.6u 0 0.5n
+delete all
+let points = length(time)
+let high = v(p0) gt 0.5 * v(vdd)
+let rises = high[1,points-1] gt high[0,points-2]
+let after = time[1,points-1] gt 10u
+let count = mean(rises * after) * (points - 1)
+if count lt 10
+  resume
+end
 wrdata ramp.txt v(p0) v(vdd) v(vin) v(vls) i(vmin) i(vmls)
 
 * latched common mode at full supply, input at each end
