@@ -52,12 +52,12 @@ Cp15 p15 0 27f
 .nodeset v(xdut.xinput.n1)={1.14 - 0.39*0.3} v(xdut.xinput.nd)=0.873 v(xdut.xinput.tail)={1.46 + 0.8*0.3}
 .nodeset v(xdut.xlevel.n1)={0.86 + 0.2*0.3} v(xdut.xlevel.nd)=0.873 v(xdut.xlevel.tail)=1.86
 
-* The co-simulation bridges alone triple the time points of this deck, so it
-* runs at reltol 5e-3. The row counts whole codes, and the smallest rise
-* between group averages moves by 0.125 counts against reltol 2e-3 at
-* ff_cold, in 60% of the time. KLU takes 12% off a run of the extracted core
-* at ff_cold (smallest rise 6.125 against 6.5 counts without it).
-.option method=trap reltol=5e-3 klu
+* Any event-driven instance in the deck, even the input bridge alone, holds
+* the steps near 60 ps and rejects about a quarter of them, whatever the
+* maximum step. The row counts whole codes, so the deck runs at reltol 1e-2,
+* which takes a third of the Newton iterations off a run at 5e-3. KLU takes
+* 12% off a run of the extracted core at ff_cold.
+.option method=trap reltol=1e-2 klu
 
 * 25 MHz clock and reset, 0.5 ns edges through 100 Ohm
 Vclk  clks 0 pulse(0 {vdd} 0 0.5n 0.5n 19.5n 40n)
@@ -79,9 +79,14 @@ Aout  [dvalid dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0]
 .model drive dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
 .model logic d_cosim simulation="$ROOT/build/cosim/cosim_top.so"
 
+* The last clock period inside the ramp ends at 4.36 us, so the run ends
+* there. The logic's event nodes are not kept, since only the bridged codes
+* are written.
 .control
+set num_threads=1
+esave none
 save clk code_valid code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
-tran 100p 4.5u
+tran 100p 4.37u
 set wr_singlescale
 set wr_vecnames
 wrdata codes.txt v(clk) v(code_valid) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
