@@ -91,13 +91,13 @@ Cp15 p15 0 27f
 * Runs
 * ----------------------------------------------------------------------------
 
-* Trapezoidal steps at reltol 2e-3, with steps of at most 0.5 ns in the ramp
+* Trapezoidal steps at reltol 2e-3, with steps of at most 0.3 ns in the ramp
 * run and 100 ps in the latched runs, where the step control sets them anyway
 * once the ring runs. These runs only ask when the ring runs and the bias
 * settles. A latched run of 0.6 us can show a start anywhere within the
-* 0.5 us that the row allows. Looser tolerances stop the ramp run at
-* "timestep too small" on node mid (reltol 5e-3 at ff_cold, and 1 ns steps
-* at ss, -40 C, 1.32 V and at ss_cold with best-case passives).
+* 0.5 us that the row allows. Looser settings stop the ramp run at "timestep
+* too small" on node mid once the ring runs: reltol 5e-3 at ff_cold, and
+* steps of 0.5 ns at ss, -40 C, 1.32 V.
 .option method=trap reltol=2e-3 klu
 
 .control
@@ -112,7 +112,7 @@ set wr_vecnames
 * started, so the run ends there. Any other run goes on to 10.6 us, and the
 * post script judges the record either way.
 stop when time > 10.1u
-tran 1n 10.6u 0 0.5n
+tran 1n 10.6u 0 0.3n
 delete all
 let points = length(time)
 let high = v(p0) gt 0.5 * v(vdd)
