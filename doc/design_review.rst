@@ -304,122 +304,197 @@ following table.
        ``doc/inl_baseline.rst``), each bench's time-out is about 1.5 times
        its longest measured run, and the decks run faster without dropping
        a step (section 5)
-     - ``.ci/run`` prints each configuration's summed run time from
-       signoff's records
+     - ``.ci/run`` prints the summed and longest run of each configuration
+       and of each of its benches from signoff's records (section 5)
 
 
 5. Run times
 ============
 
-The runs of one CI pass must add up to at most 180 CPU minutes, so that CI
-still ends within its limit on two cores, and no run may take more than 20
-minutes. The following table gives each bench's CPU time a run, measured
-with ``signoff sim signoff/orgringbridge.toml BENCH --corner C --samples 0``
-on the schematic core of commit 31c6375, one run a core. ``inl`` runs eleven
-times at tt (the corner and ten mismatch samples) and once at each other
-corner.
+CI runs on 8 cores and must end within 40 minutes. The runs of all
+configurations, each counted as its wall time in signoff's logs while eight
+runs share the machine, must add up to at most 260 CPU minutes, and no run
+may take more than 20 minutes. ``.ci/run`` prints, for every configuration,
+the sum and the longest run of the whole and of each bench, check and
+planted fault (``tools/run_times.tcl``), so the budget below can be filled
+from one CI log. A run is the folder of one bench at one corner or sample,
+deck and post script together, and lasts from the birth of its log to the
+log's last change.
 
-=========  ======  =========  ========  ========  ========  ===========
-Bench      Runs    tt (s)     ss_cold   ff_hot    ff_cold   Sum (min)
-=========  ======  =========  ========  ========  ========  ===========
-inl        14      303        260       300       410       71.7
-channel    4       408        198       538       697       30.7
-startup    4       235        143       305       445       18.8
-loop       4       3          4         4         6         0.3
-power      1       38                                       0.6
-=========  ======  =========  ========  ========  ========  ===========
+5.1 Budget
+----------
 
-The runs add up to about 122 minutes, against 238 in the first cut's CI run,
-and the longest is ``channel`` at ff_cold with 11.6 minutes. The planted
-fault reruns ``loop`` at every corner, which adds well under a minute. The
-speed-ups and the tighter runs that they were checked against are listed in
-the following table, for the same deck at the same corner.
+The following table gives the CPU minutes of each part in the whole CI run
+of commit 75f1215, its budget, and a projection for the present decks. The
+projection scales that run's part by the ratio of the present deck's CPU
+time to the earlier deck's, summed over the four corners of section 5.2.
 
-=========  ================================  ================================
-Bench      Change                            Against the tighter run
-=========  ================================  ================================
-inl        trapezoidal steps at reltol       gear at 1e-4 (20 and 34 min): INL
-           1e-3 in place of 3e-4, 1.8 times  +0.04% of span at tt and +0.21%
-           faster                            at ff_cold, f_min and f_max
-                                             -0.3% at tt and -1.0% and -0.5%
-                                             at ff_cold
-startup    steps of at most 1 ns (ramp run)  the first cut's 0.2 ns, 20 ps,
-           and 100 ps (latched runs) in      1 us and reltol 1e-3 at tt
-           place of 0.2 ns and 20 ps,        (11.2 min): ring start 2.76
-           latched runs of 0.6 us in place   against 2.70 ns, bias start 0
-           of 1 us, ramp run to 10.6 us,     in both; reltol 1e-3 at ff_cold
-           reltol 2e-3; 2.8 times faster     (10.8 min): 1.956 against
-           at tt                             1.958 ns
-channel    reltol 5e-3 in place of 1e-3,     reltol 1e-3 at tt (15.4 min):
-           fewer saved nodes; 2.3 times      smallest rise 2.125 counts in
-           faster at tt                      both; reltol 2e-3 at ff_cold
-                                             (19.3 min): 4.125 against 4.25
-=========  ================================  ================================
+==============================  =====  ========  ========  ========
+Part                            Runs   75f1215   Budget    Present
+==============================  =====  ========  ========  ========
+inl, 4 corners and 10 samples   14     88        140       (a)
+channel                         4      48        50 (b)    34
+startup                         4      32        25        28
+model                           4      18        22 (c)    18
+flow, power, loop, logic        7      11        15        11
+planted faults                         1         20 (d)    1
+core, buffer and bias                  5         15        5
+==============================  =====  ========  ========  ========
 
-On the extracted core the runs are longer. The following table gives the
-wall time of each run in the whole CI run of commit bf300c6 (eight runs at
-once on 8 cores, with up to five more runs of the same decks sharing the
-machine for part of it), from signoff's logs. The INL and channel runs at
-ff_cold passed their time-outs there (11 and 18 minutes); their figures come
-from single runs of the same decks while eight to ten runs shared the
-machine.
+(a) set by the converged INL deck. (b) with the ratiometric frames. (c) with
+the ratiometric mode. (d) with the fault that moves the model.
 
-=========  ======  =========  ========  ========  ==========  ===========
-Bench      Runs    tt (s)     ss_cold   ff_hot    ff_cold     Sum (min)
-=========  ======  =========  ========  ========  ==========  ===========
-inl        14      453-503    452       480       689 (a)     114.5
-channel    4       656        436       804       1150 (a)    50.8
-startup    4       430        283       491       624         30.5
-loop       4       3          3         4         14          0.4
-power      1       81 (a)                                     1.4
-=========  ======  =========  ========  ========  ==========  ===========
+The parts other than ``inl`` come to 97 CPU minutes, so with the converged
+INL deck at its budget of 140 and the fault that moves the model at about 14
+the whole run would take about 251. The start-up bench stays 3 minutes over
+its budget: its ramp run cannot take a longer step (section 5.2), and the
+latched runs, now about a quarter of the bench, are kept at 0.6 us.
 
-(a) single run. The runs add up to about 198 minutes against the 180 that
-CI may take, and the longest is ``channel`` at ff_cold with 19.2 minutes.
-The decks now solve with KLU, which takes 18% off an INL run at ff_cold
-(562 against 689 s), 12% off a channel run (1016 against 1150 s) and 9% off
-a start-up run (508 against 559 s) with the same figures within the
-numerical scatter; if those savings hold at every corner, the sum comes to
-about 170 minutes. The whole CI run of commit 515ffe6, with these decks,
-measured 151.5 CPU minutes over its 27 runs, the longest being ``channel``
-at ff_cold with 14.4 minutes. The start-up
-ramp run takes steps of at most 0.2 ns (``doc/crossings.rst``), which costs
-about the same as 1 ns did. The time-outs are 14 minutes for ``inl``, 16
-for ``startup``, 3 for ``power`` and 20 for ``channel``, the limit of any
-one run. The summed time of the last whole CI run is printed at the end of
-its log.
+5.2 Savings
+-----------
 
-The INL of this ring rests on frequency differences of about a fifth of its
-mean, so a frequency error that changes by 0.05% along the range moves the
-INL by about 0.2% of span. Trapezoidal steps at 3e-4 and 5e-4 moved it by
--0.17% and -0.45% at ff_cold against gear at 1e-4, no better than 1e-3. At
-ff_cold the change is more than a tenth of the margin to the 1.0% limit, so
-the INL figures of CI carry about 0.2% of span of numerical error until the
-span grows, and a corner whose INL comes within 0.3% of a limit is to be
-confirmed with gear at 1e-4 outside CI.
+Each change was measured with ``signoff sim signoff/orgringbridge.toml
+BENCH --corner C --samples 0`` on the deck of commit bd6c3a2 (before) and on
+the present deck (after), both runs started together on two cores of this
+machine while other work shared it. CPU time is the user time of the whole
+command. The load moved from pair to pair, so only the two runs of one pair
+compare. The following table gives both figures and both CPU times.
 
-With the model, logic, flow and the logic's power added, the whole CI run
-of commit 9bf0eac took 1623 s on 8 cores. The following table gives each
-bench's summed wall time over its runs there, from signoff's logs, eight
-runs at once; others are ``loop``, ``logic`` and the planted faults' runs.
+=========  ========  ===============  ==========  ==========  ==========  ==========
+Bench      Corner    Figure           Before      After       Before (s)  After (s)
+=========  ========  ===============  ==========  ==========  ==========  ==========
+startup    ff_cold   ring_start_us    0.0017971   0.0017971   551         496
+startup    tt        ring_start_us    0.002686    0.002686    337         286
+startup    ss_cold   ring_start_us    0.0040991   0.0040991   222         180
+startup    ff_hot    ring_start_us    0.00205     0.00205     428         370
+channel    ff_cold   min_rise_counts  4.75        4.75        771         604
+channel    tt        min_rise_counts  2.125       2.125       474         305
+channel    ss_cold   min_rise_counts  1.625       1.75        316         225
+channel    ff_hot    min_rise_counts  1.375       1.125       581         387
+=========  ========  ===============  ==========  ==========  ==========  ==========
 
-=========  ======  ===========  ============
-Bench      Runs    Sum (min)    Longest (s)
-=========  ======  ===========  ============
-inl        14      76.5         469
-channel    4       37.6         802
-startup    4       25.9         537
-model      4       12.8         214
-flow       1       4.8          287
-power      1       3.2          194
-others             0.7          9
-=========  ======  ===========  ============
+The bias start reads 0 us after the ramp in every start-up run, before and
+after. The start-up runs add up to 1538 s before and 1332 s after (13%
+less), and the channel runs to 2142 s and 1521 s (29% less).
 
-The runs add up to 161.7 minutes, and 4.6 more for the core's own
-configuration, against the 180 that CI may take. The model bench is not
-planted with a fault, which would rerun it at every corner (section 11.1 of
-the window study gives the INL step size that the remaining budget cannot
-buy).
+Start-up. The ramp run pauses 100 ns after the ramp. If p0 has risen at
+least ten times in those 100 ns (100 MHz, the lowest frequency of the
+window), the ring has started and the run ends there. Otherwise it goes on
+to 10.6 us as before. Its step limit is 0.3 ns in place of 0.2 ns. The
+latched runs and the bias start are unchanged. The ramp run took 355 s in
+place of 426 s at ff_cold, 220 s in place of 272 s at tt, 122 s in place of
+164 s at ss_cold and 288 s in place of 347 s at ff_hot, and the latched runs
+the same as before. At every corner the ring runs before the ramp ends
+(from 4.95 us at ff_cold, 5.86 us at tt, 7.79 us at ss_cold and 4.99 us at
+ff_hot, within 0.03 us of the earlier deck) and the bias settles within 10%
+by 6.13 us, so both rows read 0 after the ramp and every ramp run ends at
+10.1 us.
+
+The step limit was chosen by ramp runs alone, early end included, counted
+in Newton iterations because the load moves the seconds by up to a quarter.
+Limits of 0.2, 0.5 and 1 ns took 245, 209 and 195 thousand iterations at
+tt and 354, 310 and 304 thousand at ff_cold. A limit of 0.5 ns passed the
+four corners but stopped at "timestep too small" at ss, -40 C, 1.32 V,
+where 0.3 ns and 0.2 ns end (287 s and 315 s, against 353 s for the earlier
+deck); gear steps at 0.5 ns also end there but took 365 s. A looser
+tolerance is no way out either: at reltol 5e-3 the ramp run stopped at
+ff_cold. With 0.3 ns the ramp run also ends at ss_cold with best-case
+passives, the other crossing where 1 ns steps had stopped it (203 s).
+
+Channel. The deck runs at reltol 1e-2 in place of 5e-3, keeps none of the
+logic's event nodes (``esave none``), and ends at 4.37 us, after the last
+clock period that the post script reads (4.32 to 4.36 us), so the same 98
+codes are read. In runs of the first 1.2 us at tt, the co-simulation held
+the steps near 56 ps and rejected 27% of them (134 thousand Newton
+iterations), where the same circuit without any event-driven instance ran at
+the 100 ps limit with none rejected (66 thousand). At reltol 1e-2 the run
+took 87 thousand iterations with 18% of its steps rejected, and most steps
+sit at the limit. Doubling the step limit at reltol 5e-3 changed nothing,
+and leaving out the event nodes took 5% off with the same steps. The looser
+tolerance moves the ring's frequency smoothly along the ramp: the averages
+of eight codes read 0.25 to 4.5 counts higher at tt (at most 2.4%) and 6.5
+to 12.4 counts higher at ff_cold (2.1 to 3.6%). The row judges the smallest
+rise between those averages against 0.125 counts, and it moved by at most
+0.25 counts at the four corners.
+
+5.3 Convergence
+---------------
+
+A figure that rests on the steps is shown beside a run of the same deck
+with every step limit halved (start-up: ramp run 0.15 ns and latched runs
+50 ps, channel: 50 ps), as the following table gives.
+
+=========  ========  ========================  ==========  ==========
+Bench      Corner    Figure                    Deck        Halved
+=========  ========  ========================  ==========  ==========
+startup    ff_cold   ring_start_us             0.0017971   0.0018034
+                     ring running in the ramp  4.953 us    4.934 us
+                     CPU (s)                   496         486
+startup    tt        ring_start_us             0.002686    0.0027149
+                     ring running in the ramp  5.862 us    5.853 us
+                     CPU (s)                   286         347
+channel    ff_cold   min_rise_counts           4.75        4.875
+                     CPU (s)                   604         492
+channel    tt        min_rise_counts           2.125       2.125
+                     CPU (s)                   305         371
+=========  ========  ========================  ==========  ==========
+
+The channel's halved runs bring the averages of eight codes to within 0.9
+counts of the earlier deck at tt, and to 3.3 to 9.1 counts above it at
+ff_cold (6.5 to 12.4 at the deck's steps). The frequency offset of section
+5.2 therefore follows the step limit as well as the tolerance, while the
+smallest rise stays within one eighth of a count.
+
+5.4 Benches left as they are
+----------------------------
+
+The power, flow, loop, logic and model benches were looked at and left as
+they are, for the following reasons.
+
+- ``power`` (tt only, 176 s): the step limit of 100 ps holds every step
+  with none rejected, and a longer limit only adds rejected steps (in a
+  latched start-up run 200 ps took 31% more iterations than 100 ps).
+  Averages over 100 to 250, 150 to 300 and 300 to 450 ns read 0.97678,
+  0.97648 and 0.97491 mW for the deck's part, so a run of 300 ns would move
+  the figure by 0.16% to save about one CPU minute.
+- ``flow`` (287 s): detailed routing takes 205 of the 251 s of the stock
+  flow and global routing 25 s, while the GDS merge takes 2 s and the final
+  report 7 s. A looser placement would move the setup slack, which is
+  0.118 ns at the slow corner.
+- ``loop`` and ``logic`` take seconds (``loop`` 4 s at ff_cold and tt, ``logic`` 10 s).
+- ``model`` (167 to 204 s at the four corners): the ring runs in place take
+  133 to 168 s of it, the DC sweep 1 s, the stage noise 14 s and the tone
+  in Icarus 17 s. The ring runs rest on the 10 ps gear steps at reltol
+  1e-4 that the agreement row needs, and their shortest record is set by
+  the periods measured.
+
+5.5 Time-outs
+-------------
+
+Each bench's time-out is about 1.5 times its longest run under CI load. The
+start-up and channel runs of the whole CI run of commit 75f1215 took 1.25
+and 1.34 times the sums of the earlier decks' runs in section 5.2, so a run
+under CI load is taken as 1.35 times its time there. The following table
+gives the time-outs.
+
+===========  ================================  ==========  ========  ==========
+Bench        Longest run                       Here (s)    CI (s)    Time-out
+===========  ================================  ==========  ========  ==========
+inl          set with the converged INL deck                          14 min
+startup      ff_cold                           496         670       17 min
+channel      ff_cold                           604         815       20 min
+model        ff_cold                           204         275       7 min
+flow         (no corners)                      287         387       10 min
+power        tt                                176         238       6 min
+loop         ff_cold                           4           6         1 min
+logic        (no corners)                      10          14        1 min
+core_ends    ff_cold (signoff/core.toml)       114         154       4 min
+===========  ================================  ==========  ========  ==========
+
+The times of ``core_ends`` come from ``signoff run signoff/core.toml -j 2``,
+which passed, and the others from the runs of sections 5.2 to 5.4. The
+channel's run at ff_cold under CI load comes to 13.6 minutes, so its
+time-out of 20 minutes is 1.47 times that run.
 
 signoff starts a configuration's runs in the order of its rows, which the
 locked limits file sets, and has no key for another order. The ``inl`` rows

@@ -275,6 +275,24 @@ its cause and its fix.
        100 ps at 600 MHz
      - None in CI, whose budget the finer steps exceed; 20 ps steps read
        0.46% (doc/window_study.rst, section 11.1)
+   * - The start-up ramp run stopped at "timestep too small" on node mid at
+       9.51 us at ff_cold with trapezoidal steps at reltol 5e-3, and at
+       7.60 us at ss, -40 C, 1.32 V with steps of up to 0.5 ns
+     - Steps that grow between the edges of the running ring, as 1 ns steps
+       did at two crossings before
+     - The ramp run stays at reltol 2e-3 with steps of at most 0.3 ns,
+       which ends at that crossing, and ends 100 ns after the ramp once the
+       ring runs
+   * - A tolerance set with ``option`` in the control section did not
+       change a paused and resumed run, so the ramp run could not take a
+       looser tolerance once the ring ran
+     - ngspice copies the options when an analysis starts, and ``reset``
+       brings back the deck's own
+     - The ramp run keeps one setting from start to end
+   * - A ramp run paused with ``stop when time > t`` paused again at the
+       next step after every ``resume``
+     - The condition stays true once it has been met
+     - ``delete all`` before ``resume``
 
 4. Layout
 =========
