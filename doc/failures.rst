@@ -285,7 +285,6 @@ its cause and its fix.
      - None in the bench. That slip is not planted, because its runs at the
        other corners already took 296 to 321 s of the bench's 6 minutes.
        The ctl3 shunt returned to vin is planted instead
-=======
    * - The start-up ramp run stopped at "timestep too small" on node mid at
        9.51 us at ff_cold with trapezoidal steps at reltol 5e-3, and at
        7.60 us at ss, -40 C, 1.32 V with steps of up to 0.5 ns
