@@ -324,3 +324,11 @@ its cause and its fix.
        exist
      - Labels xring_a1 to xring_b8 on the Metal5 lanes of the core, so the
        extraction keeps the schematic's names
+   * - A ladder row of 31 units shorted vleg to vss in the extraction, and
+       the model bench read 4.0 to 4.7% of INL
+     - The ladder's tie to vss comes down in Metal4 inside the right side
+       of its tap ring and crosses the leg track. With the longer row it
+       landed on the via of a slice's leg riser
+     - The right side of the ladder's ring moves right until the tie is
+       clear of every slice riser. The drawn ladders before then are
+       unchanged

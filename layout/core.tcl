@@ -635,6 +635,32 @@ set pitch_unit [expr {$unit_w + $unit_space}]
 set last_unit [expr {$first_unit + ($units - 1) * $pitch_unit}]
 set ladder_x1 [expr {$last_unit + $unit_w / 2.0 + 1.0}]
 
+# Slice risers, in the order of the ring along the row
+set slice_risers {}
+for {set position 0} {$position < 8} {incr position} {
+    set x [expr {$ring_x0 + 1.0 + $position * $slice_width}]
+    lappend slice_risers [expr {$x + $riser(ctl)}] [expr {$x + $riser(leg)}]
+}
+
+proc clear_of {xs risers} {
+    foreach x $xs {
+        foreach riser $risers {
+            if {abs($x - $riser) < 0.9} {
+                return 0
+            }
+        }
+    }
+    return 1
+}
+
+# The ladder's tie to vss comes down inside the right side of its tap ring
+# and crosses the leg track, so that side moves right until the tie is clear
+# of every slice riser. A row of another length would otherwise put the tie
+# on a leg riser's via and short vleg to vss.
+while {![clear_of [list [expr {$ladder_x1 - 0.6}]] $slice_risers]} {
+    set ladder_x1 [expr {$ladder_x1 + 0.2}]
+}
+
 set ring_y0 1.0
 set slice_y [expr {$ring_y0 + 1.0}]
 set ring_y1 [expr {$slice_y + $slice_height + 0.8}]
@@ -822,20 +848,7 @@ proc cap_corner {cell left bottom net} {
 
 # Drops and slice risers share the channel, so the block moves right until
 # no drop comes near a riser or the ladder's tie to vss.
-set risers [list [expr {$ladder_x1 - 0.6}]]
-foreach stage $order {
-    lappend risers [expr {$slice_x($stage) + $riser(ctl)}] [expr {$slice_x($stage) + $riser(leg)}]
-}
-proc clear_of {xs risers} {
-    foreach x $xs {
-        foreach riser $risers {
-            if {abs($x - $riser) < 0.9} {
-                return 0
-            }
-        }
-    }
-    return 1
-}
+set risers [concat [list [expr {$ladder_x1 - 0.6}]] $slice_risers]
 set node_width [expr {[lindex $cap_box(node_cap) 2] - [lindex $cap_box(node_cap) 0]}]
 set cap_x [expr {$ladder_x1 + 5.0}]
 while 1 {
