@@ -4,14 +4,14 @@
 
 * Every resistor is the same 20 kOhm rppd unit, so the weights depend only on
 * matching. A 2R is two units in series. The input enters ctl8 through one
-* series unit. The shunt at ctl7 is two units in parallel (R/2), so ctl8
-* carries 0.452 of vin - vls and ctl7 0.129, and below ctl7 every node looks
-* back into the ladder as one unit and halves the weight. The ring's delay
-* law bows the transfer upward at both ends, and the lighter lower stages
-* halve that bow at tt and cut it further at the other corners (window study,
-* section 11). The shunts return straight to vls, because a resistor in
-* series with vls would carry the ladder current and put a common weight on
-* every stage.
+* series unit. The shunt at ctl7 is three units in parallel (R/3), so ctl8
+* carries 0.439 of vin - vls and ctl7 0.098, and below ctl7 every node looks
+* back into the ladder as one unit and halves the weight, from 0.049 at ctl6.
+* The ring's delay law bows the transfer upward at both ends at tt and
+* downward at ss_cold and ff_hot, and these weights balance the two bows
+* (window study, section 13). The shunts return straight to vls, because a
+* resistor in series with vls would carry the ladder current and put a common
+* weight on every stage.
 
 .subckt ladder vin vls ctl1 ctl2 ctl3 ctl4 ctl5 ctl6 ctl7 ctl8 vss
 
@@ -25,11 +25,12 @@ XRc3 ctl4 ctl3 vss rppd w=1u l=77u b=0
 XRc2 ctl3 ctl2 vss rppd w=1u l=77u b=0
 XRc1 ctl2 ctl1 vss rppd w=1u l=77u b=0
 
-* shunt 2R at each node, R/2 at ctl7
+* shunt 2R at each node, R/3 at ctl7
 XRs8a ctl8 s8  vss rppd w=1u l=77u b=0
 XRs8b s8   vls vss rppd w=1u l=77u b=0
-XRs7a ctl7 vls vss rppd w=1u l=77u b=0     $ R/2 with XRs7b, weight of stages 1 to 7
+XRs7a ctl7 vls vss rppd w=1u l=77u b=0     $ R/3 with XRs7b and XRs7c, weight of stages 1 to 7
 XRs7b ctl7 vls vss rppd w=1u l=77u b=0
+XRs7c ctl7 vls vss rppd w=1u l=77u b=0
 XRs6a ctl6 s6  vss rppd w=1u l=77u b=0
 XRs6b s6   vls vss rppd w=1u l=77u b=0
 XRs5a ctl5 s5  vss rppd w=1u l=77u b=0

@@ -38,8 +38,9 @@ set cap_rows {
 # Unit row from left to right, with the nets at the top and bottom ends. The
 # two units of each shunt lie mirrored about the middle of the row, so both
 # share one centroid, and the series units and the leg filter's unit fill the
-# middle. The shunt at ctl7 is its two units in parallel. The dummies end on
-# vls at both ends.
+# middle. The shunt at ctl7 is three units in parallel, the third one place
+# left of the middle, so its centroid lies a sixth of a pitch off. The
+# dummies end on vls at both ends.
 #          top    bottom
 set row {
     dummy  vls    vls
@@ -56,6 +57,7 @@ set row {
     Rc7    ctl7   ctl8
     Rc6    ctl7   ctl6
     Rc5    ctl5   ctl6
+    Rs7c   ctl7   vls
     Rg     vls    vleg
     Rc4    ctl5   ctl4
     Rc3    ctl3   ctl4
