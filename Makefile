@@ -12,7 +12,7 @@ CELLS_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdce
 TESTS       := $(BUILD)/tests/logic
 MAGICRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all cosim logic layout flow plots test tools-test logic-test signoff window inl_baseline bias_states crossings clean
+.PHONY: all cosim logic layout flow plots test tools-test logic-test signoff window inl_baseline bias_states crossings inl_numerics clean
 
 all: cosim logic layout
 
@@ -151,6 +151,14 @@ CROSSING_CORNERS := ss_hot_lv,ff_cold_lv,ff_hot_lv,ss_cold_hv,ss_hot_hv,ss_cold_
 crossings: layout
 	signoff sim study/crossings.toml loop startup inl --corner $(CROSSING_CORNERS) \
 	    --samples 0 -j $(JOBS) --out $(BUILD)/crossings
+
+# Step and tolerance study of the INL deck on the extracted core: the
+# reference by halving the step at each corner, then the candidate settings
+# at every corner (doc/window_study.rst, section 12)
+NUMERICS_JOBS ?= 5
+
+inl_numerics: layout
+	tclsh study/numerics.tcl -jobs $(NUMERICS_JOBS) -out $(BUILD)/numerics
 
 # Datasheet plots from the last signoff run of the channel and the layout
 # picture (doc/datasheet.rst)

@@ -82,6 +82,24 @@ XCd15 p15 0 cparasitic c=2f
 .nodeset v(xdut.xlevel.n1)={0.86 + 0.2*0.3} v(xdut.xlevel.nd)=0.873 v(xdut.xlevel.tail)=1.86
 
 * ----------------------------------------------------------------------------
+* Step control in the measuring windows
+* ----------------------------------------------------------------------------
+
+* Three sines of frequency pace on small capacitors, switched on from 2 ns
+* before each window to its end, hold the steps there near a length that
+* their own truncation error sets, while the tran line's limit covers the
+* settling half of each step. Three phases keep the step within 12% of its
+* mean. pace = 0 leaves every step to the tran line.
+.param pace=0
+Vwindow window 0 pulse(0 1 297n 1n 1n 102n 200n)
+Bpace1  pace1  0 V = v(window) * sin(2*pi*pace*time)
+Bpace2  pace2  0 V = v(window) * sin(2*pi*pace*time + 2*pi/3)
+Bpace3  pace3  0 V = v(window) * sin(2*pi*pace*time + 4*pi/3)
+Cpace1  pace1  0 1p
+Cpace2  pace2  0 1p
+Cpace3  pace3  0 1p
+
+* ----------------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------------
 
@@ -103,6 +121,7 @@ let vleg = v(xdut.xcore.vleg)
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt p0 bridge vin vls ctl8 ctl7 vleg
+rusage time tranpoints traniter
 .endc
 
 .end

@@ -8,8 +8,10 @@
 # Each FOLDER holds the runs of signoff sim as BENCH/CORNER/, each with its
 # deck (run.sp), the ngspice log with the CPU time of rusage (run.log) and
 # the figures of tools/inl.tcl (post.log). A run's setting is read from its
-# deck: the last .options line and the tran line. The reference of a corner
-# is the finest step of the reference setting, and holds only if it moved by
+# deck: the last .options line, the tran line and the frequency of the
+# window pacing (.param pace, none if absent). The reference of a corner is
+# the finest step of the reference setting without pacing, and holds only if
+# it moved by
 # less than -moves from the step twice as long. A setting agrees if it lies
 # within -agree of the reference at every corner, and the cheapest one that
 # agrees is chosen, by its CPU time weighted by the runs of each corner in CI.
@@ -78,6 +80,14 @@ proc numerics::setting {deck path} {
         error "$path: tran step $step is not in ps"
     }
     dict set fields step $value
+    dict set fields pace 0
+    if {[regexp -line {^\.param pace=(\S+)\s*$} $deck -> pace]} {
+        if {![regexp {^([0-9.]+(?:[eE][0-9]+)?)([kKmMgG]?)$} $pace -> mantissa suffix]
+                || ![string is double -strict $mantissa]} {
+            error "$path: pace $pace is not a frequency"
+        }
+        dict set fields pace [expr {$mantissa * [dict get {{} 1 k 1e3 K 1e3 m 1e-3 M 1e-3 g 1e9 G 1e9} $suffix]}]
+    }
     dict set fields extra $extra
     return $fields
 }
@@ -92,6 +102,9 @@ proc numerics::signed {value} {
 proc numerics::label {fields} {
     set text [format "%s %s %s %g" [dict get $fields method] [dict get $fields reltol] \
         [dict get $fields trtol] [dict get $fields step]]
+    if {[dict get $fields pace] != 0} {
+        append text [format " pace %g GHz" [expr {[dict get $fields pace] / 1e9}]]
+    }
     dict for {key value} [dict get $fields extra] {
         append text " " [expr {$value eq {} ? $key : "$key=$value"}]
     }
@@ -153,7 +166,8 @@ proc numerics::references {runs options} {
     set chains {}
     foreach run $runs {
         if {[dict get $run method] eq $method && [dict get $run reltol] == $reltol
-                && [dict get $run trtol] == $trtol && [dict get $run extra] eq {}} {
+                && [dict get $run trtol] == $trtol && [dict get $run pace] == 0
+                && [dict get $run extra] eq {}} {
             dict lappend chains [dict get $run corner] $run
         }
     }
@@ -275,21 +289,21 @@ proc numerics::main {arguments} {
 
     puts ""
     puts "Settings: method reltol trtol step_ps, distance from the reference"
-    puts [format "%-28s %-8s %8s %9s %10s %10s %8s" setting corner inl_pct distance f_min_mhz f_max_mhz cpu_s]
+    puts [format "%-34s %-8s %8s %9s %10s %10s %8s" setting corner inl_pct distance f_min_mhz f_max_mhz cpu_s]
     dict for {label setting} $settings {
         dict for {corner run} [dict get $setting runs] {
             set distance [signed [expr {[dict exists $run distance] ? [dict get $run distance] : {}}]]
-            puts [format "%-28s %-8s %8.3f %9s %10.2f %10.2f %8.0f" $label $corner [dict get $run inl_pct] \
+            puts [format "%-34s %-8s %8.3f %9s %10.2f %10.2f %8.0f" $label $corner [dict get $run inl_pct] \
                 $distance [dict get $run f_min_mhz] [dict get $run f_max_mhz] [dict get $run cpu_s]]
         }
     }
 
     puts ""
-    puts [format "%-28s %9s %-8s %10s %s" setting worst corner ci_cpu_min agrees]
+    puts [format "%-34s %9s %-8s %10s %s" setting worst corner ci_cpu_min agrees]
     dict for {label setting} $settings {
         set worst [dict get $setting worst]
         set cpu [dict get $setting ci_cpu_min]
-        puts [format "%-28s %9s %-8s %10s %s" $label \
+        puts [format "%-34s %9s %-8s %10s %s" $label \
             [signed $worst] [dict get $setting worst_corner] \
             [expr {$cpu eq {} ? "-" : [format %.1f $cpu]}] [expr {[dict get $setting agrees] ? "yes" : "no"}]]
     }

@@ -18,12 +18,12 @@ file mkdir $scratch
 # One run as signoff sim leaves it: FOLDER/BENCH/CORNER with the deck, the
 # ngspice log and the post-processor's figures. options is the deck's own
 # .options line after the header's.
-proc made {folder bench corner options step inl cpu {fmin 246.4} {fmax 294.1}} {
+proc made {folder bench corner options step inl cpu {fmin 246.4} {fmax 294.1} {pace 0}} {
     global scratch
     set path [file join $scratch $folder $bench $corner]
     file mkdir $path
     set channel [open [file join $path run.sp] w]
-    puts $channel "* run at $corner\n.option seed=1 method=gear reltol=1e-4\n.temp 27"
+    puts $channel "* run at $corner\n.option seed=1 method=gear reltol=1e-4\n.temp 27\n.param pace=$pace"
     puts $channel ".options $options\n.control\nsave p0\ntran $step 3.6u\n.endc\n.end"
     close $channel
     set channel [open [file join $path run.log] w]
@@ -75,6 +75,17 @@ test numerics-1.1 {setting read from the deck's own options line and tran step} 
         [dict get $fields step] [numerics::label $fields]
 } -result {trap 2e-3 7 12.5 {trap 2e-3 7 12.5}}
 
+test numerics-1.1b {window pacing read from its parameter and named in the label} -body {
+    set deck ".param pace=6.5g\n.options method=trap reltol=1e-3 klu\n.control\ntran 50p 3.6u\n.endc"
+    set fields [numerics::setting $deck deck]
+    list [dict get $fields pace] [numerics::label $fields]
+} -result {6500000000.0 {trap 1e-3 7 50 pace 6.5 GHz}}
+
+test numerics-1.1c {no pacing when the parameter is 0} -body {
+    set deck ".param pace=0\n.options method=trap reltol=1e-3 klu\n.control\ntran 20p 3.6u\n.endc"
+    numerics::label [numerics::setting $deck deck]
+} -result {trap 1e-3 7 20}
+
 test numerics-1.2 {reference is the finest step, with its move from twice the step} -body {
     lassign [analyse [study known]] references settings
     set tt [dict get $references tt]
@@ -98,6 +109,17 @@ test numerics-1.3 {distances, weighted CPU and the cheapest agreeing setting} -b
 # The tt run counts eleven times: gear at 400 s at tt and 1000 s elsewhere
 # (123.3 min) beats 20 ps (140 min), but at 1000 s at tt and 400 s elsewhere
 # (203.3 min) it loses.
+# A paced run of the reference setting is a candidate, never a reference
+test numerics-1.4 {paced runs stay out of the reference chain} -body {
+    set folder [study paced]
+    foreach corner {tt ss_cold ff_hot ff_cold} {
+        made paced trap_50ps_paced $corner $trap 50p 0.10 400 246.4 294.1 6.5g
+    }
+    lassign [analyse $folder] references settings
+    list [llength [dict get $references tt steps]] [dict get $references tt reference inl_pct] \
+        [dict get $settings {trap 1e-3 7 50 pace 6.5 GHz} agrees] [numerics::choose $settings]
+} -result {4 0.875 0 {trap 1e-3 7 20}}
+
 test numerics-2.1 {the cheapest setting, tt weighted: gear cheap at tt} -body {
     lassign [analyse [study cheap_a {0.90 0.43 0.30 0.47} {400 1000 1000 1000}]] references settings
     list [near [dict get $settings {gear 1e-3 7 10} ci_cpu_min] 123.333 0.05] [numerics::choose $settings]
@@ -169,6 +191,12 @@ test numerics-3.5 {no tran line in the deck} -body {
     set channel [open $path w]
     puts $channel ".options $trap\n.end"
     close $channel
+    fails $folder
+} -result {1 1}
+
+test numerics-3.5b {garbled pace} -body {
+    set folder [study badpace]
+    made badpace trap_5ps ss_cold $trap 5p 0.41 1800 246.4 294.1 fast
     fails $folder
 } -result {1 1}
 
