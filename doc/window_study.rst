@@ -555,7 +555,7 @@ R/2      ff_cold   0.55            0.46             104.7       47.79
 
 The bow falls at every corner as the lower stages get lighter, about 3.6%
 of span at tt for each unit of summed weight taken from stages 1 to 7, and
-the span falls with it. The ladder now has R/2 at ctl7 (its two units in
+the span falls with it. The ladder then took R/2 at ctl7 (its two units in
 parallel, no new layout area), which halves the INL at tt and puts the SNDR
 above 36 dB at every corner in these runs. The CI deck adds its trapezoidal
 error on top, so the inl row is judged there. Lighter lower stages still
