@@ -21,14 +21,14 @@ set options {
     -corners   {tt ss_cold ff_hot ff_cold}
     -reference 1
     -settings  {
-        trap:1e-3:7:50p
-        trap:1e-3:7:30p
-        trap:1e-3:1:50p
         gear:1e-3:7:10p
-        trap:1e-3:7:50p:5.2g
-        trap:1e-3:7:50p:6.5g
         trap:1e-3:7:50p:8.7g
         trap:2e-3:7:50p:9.2g
+        trap:1e-3:7:50p:6.5g
+        trap:1e-3:7:50p:5.2g
+        trap:1e-3:7:30p
+        trap:1e-3:1:50p
+        trap:1e-3:7:50p
     }
 }
 
@@ -172,16 +172,20 @@ cd $root
 set corners [dict get $options -corners]
 set folders {}
 
-# candidates and the first three steps of the reference in one round
-set settings [dict get $options -settings]
+# The first three steps of the reference and the candidates in one round.
+# signoff starts the runs in this order, so the finest steps, the longest
+# runs, go first and the round does not end on them alone.
+set settings {}
 set steps {}
 if {[dict get $options -reference]} {
     for {set step $reference_first} {[llength $steps] < 3} {set step [expr {$step / 2}]} {
         lappend steps $step
-        set setting "$reference_method:[format %g [expr {$step * 1e12}]]p"
-        if {$setting ni $settings} {
-            lappend settings $setting
-        }
+        set settings [linsert $settings 0 "$reference_method:[format %g [expr {$step * 1e12}]]p"]
+    }
+}
+foreach setting [dict get $options -settings] {
+    if {$setting ni $settings} {
+        lappend settings $setting
     }
 }
 if {$settings ne {}} {
