@@ -39,6 +39,7 @@ Xladder  vin vls ctl1 ctl2 ctl3 ctl4 ctl5 ctl6 ctl7 ctl8 0 ladder
 .options method=gear reltol=1e-4
 
 .control
+set num_threads=1
 save vdda vin i(vmin) i(vmls)
 tran 20n 220u
 let ib = i(vmin)

@@ -103,6 +103,7 @@ XCd15 p15 0 cparasitic c=2f
 .options method=trap reltol=1e-3
 
 .control
+set num_threads=1
 save p0 bridge vin vls
 tran 50p 3.6u
 set wr_singlescale

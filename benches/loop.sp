@@ -75,6 +75,7 @@ Iprobe_vls  0      vls 0 ac 0
 .options klu rshunt=1e12
 
 .control
+set num_threads=1
 set width=200
 
 foreach level 0.3 0.5 0.7

@@ -21,13 +21,14 @@ set options {
     -corners   {tt ss_cold ff_hot ff_cold}
     -reference 1
     -settings  {
-        gear:1e-3:7:10p
+        trap:1e-3:7:50p:11g
         trap:1e-3:7:50p:8.7g
-        trap:2e-3:7:50p:9.2g
         trap:1e-3:7:50p:6.5g
         trap:1e-3:7:50p:5.2g
-        trap:1e-3:7:30p
-        trap:1e-3:1:50p
+        trap:1e-3:7:100p:6.5g
+        trap:2e-3:7:50p:6.5g
+        trap:2e-3:7:20p
+        trap:1e-3:7:25p
         trap:1e-3:7:50p
     }
 }

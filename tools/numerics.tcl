@@ -11,10 +11,11 @@
 # deck: the last .options line, the tran line and the frequency of the
 # window pacing (.param pace, none if absent). The reference of a corner is
 # the finest step of the reference setting without pacing, and holds only if
-# it moved by
-# less than -moves from the step twice as long. A setting agrees if it lies
-# within -agree of the reference at every corner, and the cheapest one that
-# agrees is chosen, by its CPU time weighted by the runs of each corner in CI.
+# it moved by less than -moves from the step twice as long. A setting agrees
+# if its distance from the reference, with the reference's own last move
+# added, stays within -agree at every corner, because the reference is known
+# only that well. The cheapest setting that agrees is chosen, by its CPU
+# time weighted by the runs of each corner in CI.
 
 namespace eval numerics {
     variable defaults {
@@ -212,6 +213,7 @@ proc numerics::settings {runs references options} {
         }
         set corners $ordered
         set worst {}
+        set worst_bound {}
         set worst_corner {}
         set complete 1
         set cpu 0.0
@@ -222,17 +224,21 @@ proc numerics::settings {runs references options} {
                 continue
             }
             set run [dict get $corners $corner]
-            set distance [expr {[dict get $run inl_pct] - [dict get $references $corner reference inl_pct]}]
+            set reference [dict get $references $corner reference]
+            set distance [expr {[dict get $run inl_pct] - [dict get $reference inl_pct]}]
+            set bound [expr {abs($distance) + abs([dict get $reference moved])}]
             dict set corners $corner distance $distance
-            if {$worst eq {} || abs($distance) > abs($worst)} {
+            dict set corners $corner bound $bound
+            if {$worst eq {} || $bound > $worst_bound} {
                 set worst $distance
+                set worst_bound $bound
                 set worst_corner $corner
             }
             set cpu [expr {$cpu + $weight * [dict get $run cpu_s]}]
         }
-        dict set result $label [dict create runs $corners worst $worst worst_corner $worst_corner \
-            ci_cpu_min [expr {$complete ? $cpu / 60.0 : {}}] \
-            agrees [expr {$complete && abs($worst) <= [dict get $options -agree]}]]
+        dict set result $label [dict create runs $corners worst $worst worst_bound $worst_bound \
+            worst_corner $worst_corner ci_cpu_min [expr {$complete ? $cpu / 60.0 : {}}] \
+            agrees [expr {$complete && $worst_bound <= [dict get $options -agree]}]]
     }
     return $result
 }
@@ -299,12 +305,14 @@ proc numerics::main {arguments} {
     }
 
     puts ""
-    puts [format "%-34s %9s %-8s %10s %s" setting worst corner ci_cpu_min agrees]
+    puts "Worst corner by the distance with the reference's last move added"
+    puts [format "%-34s %9s %7s %-8s %10s %s" setting worst bound corner ci_cpu_min agrees]
     dict for {label setting} $settings {
         set worst [dict get $setting worst]
+        set bound [dict get $setting worst_bound]
         set cpu [dict get $setting ci_cpu_min]
-        puts [format "%-34s %9s %-8s %10s %s" $label \
-            [signed $worst] [dict get $setting worst_corner] \
+        puts [format "%-34s %9s %7s %-8s %10s %s" $label \
+            [signed $worst] [expr {$bound eq {} ? "-" : [format %.3f $bound]}] [dict get $setting worst_corner] \
             [expr {$cpu eq {} ? "-" : [format %.1f $cpu]}] [expr {[dict get $setting agrees] ? "yes" : "no"}]]
     }
     set chosen [choose $settings]

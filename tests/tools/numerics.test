@@ -149,6 +149,41 @@ test numerics-2.5 {a negative distance past the limit does not agree} -body {
     list [near [dict get $gear worst] -0.115 1e-9] [dict get $gear agrees]
 } -result {1 0}
 
+# The reference is known only to its last move (0.01 here), so a distance of
+# 0.095 is too far and one of 0.085 is not
+test numerics-2.6 {a distance within the limit fails once the reference's move is added} -body {
+    lassign [analyse [study bound_far {0.970 0.41 0.29 0.46}]] references settings
+    set gear [dict get $settings {gear 1e-3 7 10}]
+    list [near [dict get $gear worst] 0.095 1e-9] [near [dict get $gear worst_bound] 0.105 1e-9] \
+        [dict get $gear agrees] [numerics::choose $settings]
+} -result {1 1 0 {trap 1e-3 7 20}}
+
+test numerics-2.7 {a distance with room for the reference's move agrees} -body {
+    lassign [analyse [study bound_near {0.960 0.41 0.29 0.46} {100 100 100 100}]] references settings
+    set gear [dict get $settings {gear 1e-3 7 10}]
+    list [near [dict get $gear worst_bound] 0.095 1e-9] [dict get $gear agrees] [numerics::choose $settings]
+} -result {1 1 {gear 1e-3 7 10}}
+
+# Gear 0.06 off at tt and 0.05 at ff_cold; the reference moved 0.01 at tt and
+# 0.025 at ff_cold, then the other way round
+test numerics-2.8 {worst corner by the bound, the larger move at the last corner} -body {
+    set folder [study move_a {0.935 0.41 0.29 0.51}]
+    made move_a trap_10ps ff_cold $trap 10p 0.485 1000
+    lassign [analyse $folder] references settings
+    set gear [dict get $settings {gear 1e-3 7 10}]
+    list [dict get $gear worst_corner] [near [dict get $gear worst] 0.05 1e-9] \
+        [near [dict get $gear worst_bound] 0.075 1e-9]
+} -result {ff_cold 1 1}
+
+test numerics-2.9 {worst corner by the bound, the larger move at the first corner} -body {
+    set folder [study move_b {0.925 0.41 0.29 0.52}]
+    made move_b trap_10ps tt $trap 10p 0.900 1000
+    lassign [analyse $folder] references settings
+    set gear [dict get $settings {gear 1e-3 7 10}]
+    list [dict get $gear worst_corner] [near [dict get $gear worst] 0.05 1e-9] \
+        [near [dict get $gear worst_bound] 0.075 1e-9]
+} -result {tt 1 1}
+
 # ----------------------------------------------------------------------------
 # Inputs that must fail
 # ----------------------------------------------------------------------------
