@@ -4,12 +4,12 @@
 
 * Every resistor is the same 20 kOhm rppd unit, so the weights depend only on
 * matching. A 2R is two units in series. The input enters ctl8 through one
-* series unit. The shunt at ctl7 is three units in parallel (R/3), so ctl8
-* carries 0.439 of vin - vls and ctl7 0.098, and below ctl7 every node looks
-* back into the ladder as one unit and halves the weight, from 0.049 at ctl6.
-* The ring's delay law bows the transfer upward at both ends at tt and
-* downward at ss_cold and ff_hot, and these weights balance the two bows
-* (window study, section 13). The shunts return straight to vls, because a
+* series unit. The shunt at ctl7 is two units in parallel with three in
+* series (3R/7), so ctl8 carries 0.447 of vin - vls and ctl7 0.117, and below
+* ctl7 every node looks back into the ladder as one unit and halves the
+* weight, from 0.058 at ctl6. The ring's delay law bows the transfer upward
+* at both ends at tt and downward at ss, -40 C, and these weights balance
+* the two bows over the corners and crossings (window study, section 13). The shunts return straight to vls, because a
 * resistor in series with vls would carry the ladder current and put a common
 * weight on every stage.
 
@@ -25,12 +25,14 @@ XRc3 ctl4 ctl3 vss rppd w=1u l=77u b=0
 XRc2 ctl3 ctl2 vss rppd w=1u l=77u b=0
 XRc1 ctl2 ctl1 vss rppd w=1u l=77u b=0
 
-* shunt 2R at each node, R/3 at ctl7
+* shunt 2R at each node, 3R/7 at ctl7
 XRs8a ctl8 s8  vss rppd w=1u l=77u b=0
 XRs8b s8   vls vss rppd w=1u l=77u b=0
-XRs7a ctl7 vls vss rppd w=1u l=77u b=0     $ R/3 with XRs7b and XRs7c, weight of stages 1 to 7
+XRs7a ctl7 vls vss rppd w=1u l=77u b=0     $ 3R/7 with XRs7b and the 3R branch, weight of stages 1 to 7
 XRs7b ctl7 vls vss rppd w=1u l=77u b=0
-XRs7c ctl7 vls vss rppd w=1u l=77u b=0
+XRs7c ctl7 s7  vss rppd w=1u l=77u b=0
+XRs7d s7   t7  vss rppd w=1u l=77u b=0
+XRs7e t7   vls vss rppd w=1u l=77u b=0
 XRs6a ctl6 s6  vss rppd w=1u l=77u b=0
 XRs6b s6   vls vss rppd w=1u l=77u b=0
 XRs5a ctl5 s5  vss rppd w=1u l=77u b=0

@@ -21,13 +21,13 @@ in the script.
    :width: 100%
 
 The picture is made by ``layout/picture.py`` from ``build/layout/core.gds``.
-The core measures 135.2 um by 115.5 um, or 0.0156 mm2. Its parts are placed
+The core measures 135.2 um by 116.7 um, or 0.0158 mm2. Its parts are placed
 as the following table gives.
 
 =======================  ========================  ==============================
 Part                     Size (um)                 Place
 =======================  ========================  ==============================
-Ladder and leg filter    45.9 by 79.9              upper left, in a p-tap ring
+Ladder and leg filter    48.9 by 79.9              upper left, in a p-tap ring
 Decoupling               three rows of three,      right of the ladder
                          19.2 and 27.2 square
 Control channel          16 tracks, 9.0 high       under the ladder and the caps
@@ -38,17 +38,19 @@ Ring                     105.7 by 18.3, eight      bottom, in a p-tap ring
 2. Ladder
 =========
 
-The 27 units of the ladder and the one unit of the leg filter are rppd of
+The 29 units of the ladder and the one unit of the leg filter are rppd of
 1 um by 77 um, bar contacts off, in one row at the pitch of the kit's arrays
 (1.48 um), with a dummy at each end. The two units of every shunt lie
 mirrored about the middle of the row, so that each shunt has its centroid
-there. The shunt at ctl7 joins three units in parallel (R/3): two of them
-are mirrored like the others, and the third stands one place left of the
-middle, so this shunt's centroid lies a sixth of a pitch off. The
-eight series units and the leg filter's unit fill the middle, the leg unit
-exactly at the centre with four series units on each side. A linear gradient
-along the row then leaves every shunt but ctl7's at exactly its nominal value, and the series
-units, all within four pitches of the middle, see little of it. Both dummies
+there. The shunt at ctl7 joins two single units and a branch of three in
+series in parallel (3R/7): the single units are mirrored like the others,
+and the branch stands around the leg filter's unit in the middle, two
+units left of it and one right, so this shunt's centroid lies a tenth of a
+pitch off. The eight series units, the branch and the leg filter's unit
+fill the middle, with four series units on each side. A linear gradient
+along the row then leaves every shunt but ctl7's at exactly its nominal
+value, and the series units, all within six pitches of the middle, see
+little of it. Both dummies
 end on vls at both ends.
 
 Each unit ends on one net at each end, and every net runs on a Metal3 track

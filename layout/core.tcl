@@ -38,9 +38,9 @@ set cap_rows {
 # Unit row from left to right, with the nets at the top and bottom ends. The
 # two units of each shunt lie mirrored about the middle of the row, so both
 # share one centroid, and the series units and the leg filter's unit fill the
-# middle. The shunt at ctl7 is three units in parallel, the third one place
-# left of the middle, so its centroid lies a sixth of a pitch off. The
-# dummies end on vls at both ends.
+# middle. The shunt at ctl7 is two units in parallel with a branch of three
+# in series, which lies around the leg filter's unit in the middle, so its
+# centroid lies a tenth of a pitch off. The dummies end on vls at both ends.
 #          top    bottom
 set row {
     dummy  vls    vls
@@ -57,8 +57,10 @@ set row {
     Rc7    ctl7   ctl8
     Rc6    ctl7   ctl6
     Rc5    ctl5   ctl6
-    Rs7c   ctl7   vls
+    Rs7c   s7     ctl7
+    Rs7d   s7     t7
     Rg     vls    vleg
+    Rs7e   vls    t7
     Rc4    ctl5   ctl4
     Rc3    ctl3   ctl4
     Rc2    ctl3   ctl2
@@ -76,8 +78,8 @@ set row {
 }
 
 # Tracks above the row (outwards) and below it, down to the ring
-set top_tracks    {s8 s6 s4 s2 ctl1 ctl3 ctl5 ctl7 vls vin}
-set bottom_tracks {t1 s1 s3 s5 vls ctl8 ctl7 ctl6 ctl5 ctl4 ctl3 ctl2 ctl1 vleg vss}
+set top_tracks    {s8 s7 s6 s4 s2 ctl1 ctl3 ctl5 ctl7 vls vin}
+set bottom_tracks {t1 t7 s1 s3 s5 vls ctl8 ctl7 ctl6 ctl5 ctl4 ctl3 ctl2 ctl1 vleg vss}
 
 # Ring order along the row, folded so that every stage drives a stage at
 # most two places away, and the lanes of each stage's outputs a and b. The
