@@ -14,8 +14,10 @@ fast devices with high supply. ``make crossings`` runs the shortest bench of
 each block once at the crossings below, on the extracted core, with
 ``signoff sim study/crossings.toml loop startup inl --samples 0``:
 ``loop`` for the buffers, ``startup`` for the bias and ring, and ``inl`` for
-the core. It gates nothing. The figures below come from that run on commit
-bf300c6, except where a note names a rerun.
+the core. It gates nothing, and it exits 1 because the frequency-span row
+is missed. The figures below come from ``make crossings JOBS=6`` on commit
+23ca85f (ladder with 3R/7 at ctl7, INL deck with 5.2 GHz window pacing,
+start-up ramp steps of at most 0.3 ns).
 
 =============  =======  ========  ========  ==========  ==========
 Crossing       Process  VDD (V)   VDDA (V)  Temp (C)    Passives
@@ -41,42 +43,35 @@ margin of at least 55 degrees (the lowest of both buffers at 0.3, 0.5 and
 =============  =======  ===========  ===========  ==========  ==========  ===========
 Crossing       INL (%)  f_min (MHz)  f_max (MHz)  Span (MHz)  PM (deg)    Start (ns)
 =============  =======  ===========  ===========  ==========  ==========  ===========
-ss_hot_lv      1.16     119.5        145.6        26.1        76.5        4.6
-ff_cold_lv     2.09     285.7        376.7        91.0        73.6        2.4
-ff_hot_lv      0.85     182.5        214.5        32.1        71.1        2.9
-ss_cold_hv     1.41     292.5        389.9        97.4        81.1 (a)    (b)
-ss_hot_hv      1.24     176.0        212.9        36.9        77.9        3.1
-ss_cold_bcs    0.93     149.4        201.1        51.7        73.9        (b)
-ff_hot_wcs     0.74     243.3        284.4        41.1        77.7        2.1
-ff_cold_wcs    1.84     461.5        611.4        149.9       80.8 (a)    1.7
+ss_hot_lv      0.19     124.9        143.0        18.1        73.6        4.5
+ff_cold_lv     0.56     302.9        365.2        62.3        70.7        2.5
+ff_hot_lv      0.28     189.5        211.9        22.3        68.2        2.8
+ss_cold_hv     0.85     311.8        378.9        67.2        78.2        2.4
+ss_hot_hv      0.19     183.8        209.5        25.7        74.9        3.0
+ss_cold_bcs    0.52     159.3        195.4        36.1        71.0        4.1
+ff_hot_wcs     0.42     253.1        282.0        28.9        74.8        2.1
+ff_cold_wcs    0.47     486.1        584.0        97.9        77.9        1.7
 =============  =======  ===========  ===========  ==========  ==========  ===========
 
-In every run that finished, the bias starts with the supplies (0 us after
-the ramp) and the buffer outputs stay at most 0.021 mV above VDD.
+Every start-up run reached its end, with the bias started 0 us after the
+ramp and the buffer outputs at most 0.020 mV above VDD. The ring runs in
+the ramp at every crossing, so the ramp runs ended 100 ns after it.
 
-(a) In ``make crossings`` the loop deck found no operating point at 0.7 VDD
-at ss_cold_hv and ff_cold_wcs and stopped at its time-out. Its node sets
-then held the buffers' bias lines and tails at ss_cold values. They now
-follow VDDA and the input (``benches/loop.sp``), and the deck was rerun from
-the same run folders with ngspice at all eight crossings, the four corners
-and the four corners with the Miller capacitor left out: every run reaches
-a figure. The margins in the table come from those reruns.
-
-(b) The start-up ramp run stopped at "timestep too small" on node mid at
-7.1 us (ss_cold_hv) and 10.4 us (ss_cold_bcs). The ramp run of the same
-folders reaches its end with gear steps, with trapezoidal steps at reltol
-1e-3, and with steps of at most 0.2 ns, so the stop is numerical. The deck
-now limits the ramp run to 0.2 ns steps; ``make crossings`` has not been
-rerun with it, so the two start-up cells stay open on ``signoff/pending``.
+The same command with the R/3 ladder (commit 0eb8f7e, in two parts) read
+1.04% at ss_cold_hv and 0.71% at ss_cold_bcs, which set the ladder's
+balance (``doc/window_study.rst``, section 13).
 
 3. Findings
 ===========
 
-- The ring stays within 119.5 to 611.4 MHz at every crossing, so the
-  frequency window holds.
-- Both buffers keep at least 71.1 degrees of margin, at ff, 125 C and
-  1.08 V.
-- The INL misses 1.0% at six of the eight crossings, worst 2.09% at ff,
-  -40 C and 1.08 V, as it does at the corners on the extracted core
-  (window study, section 10). The crossings stay on ``signoff/pending``
-  with the INL row.
+- The INL is within the specification's 1.0% at every crossing, worst
+  0.85% at ss, -40 C, 1.32 V, where the transfer still compresses over the
+  last steps of the range. It exceeds the design point's 0.7% there, the one
+  crossing that does, and the miss is listed on ``signoff/pending``.
+- The ring stays within 124.9 to 584.0 MHz at every crossing, so the
+  frequency window holds, and the slowest crossing (ss, 125 C, 1.08 V)
+  keeps 14.9 MHz above the 110 MHz that the design point asks for.
+- Both buffers keep at least 68.2 degrees of margin, at ff, 125 C and
+  1.08 V with the final shunts, against 71.1 degrees with the 2R ladder.
+- The ramp runs that stopped at "timestep too small" with the earlier deck
+  (ss_cold_hv, ss_cold_bcs) now end at every crossing.

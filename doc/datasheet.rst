@@ -30,7 +30,7 @@ The signal path is shown below.
           |                                       |
           +-- rppd divider -- tap --> [buffer] -- vls
                                                   |
-             core:  ladder (inverse R-2R, 27 rppd units) -> ctl1 .. ctl8
+             core:  ladder (inverse R-2R, 29 rppd units) -> ctl1 .. ctl8
                     ring (8 pseudo-differential current-starved cells)
                     phase buffers -> p0 .. p15
                                                   |

@@ -13,9 +13,12 @@ The plan of the channel was read against the specification before any design
 work, by readers who had no part in it. Each fault below was shown with a
 worked case. A second reading of the plan added cases R2.1 to R2.5. The first
 cut of the whole channel was then read as a design review (RV1 to RV6), and
-the plan as changed after it was read again (AR1 to AR5). Each table gives
-the failing case, its severity, the fix taken and the test or run that
-covers it, and says whether that test exists in the project yet.
+the plan as changed after it was read again (AR1 to AR5). Sections 6 to 8
+hold the later readings: of the extracted core and the model (RV7 to RV11),
+of the plan for the balance of the bows (BR1 to BR5) and of the landed
+balance (RV12 to RV15). Each table gives the failing case, its severity,
+the fix taken and the test or run that covers it, and says whether that
+test exists in the project yet.
 
 2. Findings
 ===========
@@ -499,3 +502,171 @@ time-out of 20 minutes is 1.47 times that run.
 signoff starts a configuration's runs in the order of its rows, which the
 locked limits file sets, and has no key for another order. The ``inl`` rows
 come first, so its fourteen runs start first.
+
+6. Review of the extracted core and the model
+=============================================
+
+The channel with the drawn core (commit 75f1215) was read as a design
+review, with a whole CI run on a clean clone and the INL waveforms of that
+run measured again with a line through every edge of each window. Its
+findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV7
+     - The locked ``f_span`` row gave its three attempts as sentences,
+       while signoff reads each ``out_of_reach`` entry as a file, so its
+       spec check stopped at ``f_span`` and judged neither the rows after
+       it nor the planted faults.
+     - Every later row and every fault went unjudged
+     - The locked row names three record files, ``doc/span/*.rst``, one
+       attempt each
+     - Whole CI run of commit @CI@: every row of ``signoff/orgringbridge.toml``
+       and all four planted faults judged, ``f_span`` printed as unmet and
+       out of reach
+   * - RV8
+     - The INL deck's trapezoidal steps of at most 50 ps read 1.14% at tt
+       against 0.92% at 20 ps, and scatter by up to 2% of span between
+       neighbouring steps at ff_cold.
+     - The main row was judged on numerical error
+     - A reference found by halving the step at every corner, and a CI
+       deck within 0.1% of span of it at every corner, chosen by its
+       measured CPU time
+     - ``make inl_numerics``, table in ``doc/window_study.rst``, section
+       12: the CI deck lies within 0.049% of span of the reference
+   * - RV9
+     - The INL bowed upward at tt and downward at ss_cold and ff_hot, and
+       the ladder had been set for the least bow at tt alone, so tt set the
+       worst corner with a thin margin.
+     - Degrades the INL margin
+     - The shunt at ctl7 set by the balance, first R/3 for the corners and
+       then 3R/7 (two units and a branch of three in parallel) for the
+       corners and crossings together
+     - ``inl`` at every corner and ``make crossings``
+       (``doc/window_study.rst``, section 13; ``doc/crossings.rst``)
+   * - RV10
+     - No planted circuit fault moved a figure of the model, because the
+       model is fitted to the core that it is compared with.
+     - A required planted case was missing
+     - The lower unit of the ctl3 shunt returned to vin
+       (``tests/faults/ladder_shunt_on_vin.patch``, schematic and drawn
+       row), which bows the transfer that the model is built from
+     - Planted fault ``ladder_shunt_on_vin`` on ``spec:sndr``, judged
+       caught in the whole CI run of commit @CI@ (@FAULTSNDR@)
+   * - RV11
+     - The crossings table came from the earlier ladder (2R at ctl7), and
+       two start-up cells had stopped on a numerical error.
+     - Corners not closed
+     - ``make crossings`` rerun on the present core and start-up deck
+     - ``doc/crossings.rst``
+
+7. Review of the balance plan
+=============================
+
+The plan for the balance, the converged deck, the fourth planted fault and
+the drawn buffer and bias was read against the specification, the locked
+limits and the landed design. Its findings are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - BR1
+     - A fault's copy keeps the built layouts, so a slip patched into a
+       drawn block's schematic alone leaves its extraction, and so the row,
+       unchanged.
+     - A planted fault could not be caught
+     - A fault in a drawn block patches its layout script too and gives
+       ``build = "make layout"``
+     - ``ladder_shunt_on_vin`` and ``ladder_unit_left_out`` patch
+       ``layout/core.tcl`` and rebuild; the missing Miller capacitor follows
+       once the buffer is drawn
+   * - BR2
+     - The 20 ps figure at tt was about 0.12% of span from convergence, and
+       the bows used for the balance came from the 50 ps deck.
+     - The balance could have been set on numerical error
+     - Reference by halving at every corner before the ladder was judged,
+       CI deck within 0.1% of span of it
+     - ``make inl_numerics`` (``doc/window_study.rst``, section 12): 10 and
+       5 ps agree within 0.01% of span at every corner
+   * - BR3
+     - The present runs, a converged INL deck and a fault that reruns the
+       model add up to more CPU time than the budget of the time.
+     - CI over its budget
+     - Savings first, then the cheapest deck that agrees; the budget is set
+       for 8 cores
+     - Section 5.1 (run times of the whole CI run of commit @CI@)
+   * - BR4
+     - After the balance a ladder slip must raise the INL to about 2.5% to
+       move the model's SNDR below 33 dB; the 2R shunt at ctl7 gives only
+       35.9 dB at tt.
+     - The fourth fault might not be caught
+     - A slip that puts weight on the lower stages, chosen by single model
+       runs at the four corners
+     - ``ladder_shunt_on_vin`` (@FAULTSNDR@)
+   * - BR5
+     - The plan gave the ladder as one unit between vin and vls, and the
+       phase-margin row's margin at ff, 125 C, 1.08 V had not been rerun
+       with the final shunts.
+     - Minor
+     - ``loop`` rerun at the crossings with the final 3R/7 ladder
+     - ``doc/crossings.rst``: @BR5@
+
+8. Review of the landed balance
+===============================
+
+The ladder with R/3 at ctl7 (commit 37fa0e0) was run again on a clean clone,
+with the INL deck at 10 and 5 ps at every corner and a few start-up and
+channel runs. Its findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV12
+     - The 50 ps CI deck read 3.19% at ff_cold against 0.63% converged, and
+       its error changed sign from corner to corner.
+     - The main row was judged on numerical error
+     - The CI deck of ``doc/window_study.rst``, section 12
+     - ``make inl_numerics``; ``inl`` in CI
+   * - RV13
+     - The start-up ramp run stopped at "timestep too small" when the
+       analog supply came up 5 us after the core supply at a cold slow
+       corner.
+     - A row at the edge of the solver
+     - Not fixed yet: ramp runs in three supply orders at the four corners
+       are the next step's
+     - None yet (``signoff/pending``, key ``supply_orders``)
+   * - RV14
+     - The channel deck finds its operating point at ss_cold only from node
+       sets made for the bottom of the input range.
+     - A bench that depends on the solver's luck
+     - Not fixed yet: node sets that follow the input, or the ring held and
+       released, are the next step's
+     - None yet (``signoff/pending``, key ``channel_operating_point``)
+   * - RV15
+     - Comments cited window-study sections that did not exist, and the
+       pending list kept the ``tool:`` rows and the INL reason of an older
+       ladder.
+     - Records untrue
+     - Records written from the final CI run
+     - ``signoff/pending``, README and ``doc/window_study.rst`` from the
+       whole CI run of commit @CI@

@@ -588,3 +588,127 @@ row at every corner and the CI deck's misses are its steps'. A 20 ps limit
 on all fourteen INL runs would add about 60 CPU minutes and a 30 ps limit
 about 25, against a CI budget of 180 CPU minutes that the runs already fill,
 so the deck keeps 50 ps and the row stays pending with these figures.
+
+12. Numerical error of the INL deck
+===================================
+
+12.1 Reference
+--------------
+
+The INL figure measures the ring's frequency to about 0.2% of the frequency
+itself, so the deck's integration error counts like a circuit error. At
+every corner a reference is found by halving the step limit of trapezoidal
+steps at reltol 1e-3 from 20 ps until the INL moves by less than 0.03% of
+span. ``make inl_numerics`` runs the study (``study/numerics.tcl`` through
+``signoff sim`` on the extracted core, eight runs at once), and
+``tools/numerics.tcl`` reads the run folders and prints the tables below.
+The figures come from that study on commit 37fa0e0 with the present
+ladder (R/3 at ctl7). CPU is the analysis time that ngspice reports, with
+eight runs sharing the machine.
+
+=========  ===========  ========  ===========  ===========  ========  ==========
+Corner     Step limit   INL (%)   f_min (MHz)  f_max (MHz)  CPU (s)   Move (%)
+=========  ===========  ========  ===========  ===========  ========  ==========
+tt         20 ps        0.660     250.15       292.69       813
+tt         10 ps        0.621     250.23       292.73       1266      -0.039
+tt         5 ps         0.619     250.24       292.71       2626      -0.002
+ss_cold    20 ps        0.644     160.09       193.78       774
+ss_cold    10 ps        0.689     160.08       193.73       1236      +0.045
+ss_cold    5 ps         0.680     160.09       193.71       2570      -0.009
+ff_hot     20 ps        0.495     256.00       283.33       872
+ff_hot     10 ps        0.525     256.24       283.64       1267      +0.030
+ff_hot     5 ps         0.524     256.29       283.70       2573      -0.002
+ff_cold    20 ps        0.681     492.59       584.06       894
+ff_cold    10 ps        0.629     492.71       583.66       1433      -0.052
+ff_cold    5 ps         0.627     492.59       583.27       2681      -0.002
+=========  ===========  ========  ===========  ===========  ========  ==========
+
+The 5 ps runs moved by at most 0.009% of span from the 10 ps runs, so they
+are the reference at every corner.
+
+12.2 CI deck
+------------
+
+The candidates vary the step limit, the relative tolerance and the window
+pacing of ``benches/inl.sp``, whose three sines hold the steps inside the
+measuring windows near a length set by their frequency while the tran
+line's limit governs the settling half of each step. A candidate agrees if
+its distance from the reference, with the reference's own last move added,
+is at most 0.1% of span at every corner. Its CI cost weights the tt run
+eleven times, for the nominal run and the ten mismatch samples, which use
+the same deck. The following table gives each candidate's distance from
+the reference.
+
+=============================  ========  ========  ========  ========  ========  ========
+Setting (trap, step, pacing)   tt        ss_cold   ff_hot    ff_cold   CI CPU    Agrees
+                                                                       (min)
+=============================  ========  ========  ========  ========  ========  ========
+1e-3, 50 ps (earlier CI deck)  +0.392    -0.204    -0.137    +2.563    87.0      no
+1e-3, 25 ps                    +0.061    -0.038    -0.010    +0.046    136.2     yes
+1e-3, 20 ps                    +0.041    -0.036    -0.028    +0.054    191.3     yes
+2e-3, 20 ps                    +0.062    -0.036    -0.020    +0.052    151.7     yes
+1e-3, 50 ps, 11 GHz            -0.003    +0.002    -0.002    +0.023    187.0     yes
+1e-3, 50 ps, 8.7 GHz           +0.042    -0.008    +0.001    +0.034    164.5     yes
+1e-3, 50 ps, 6.5 GHz           +0.042    -0.004    -0.011    +0.049    132.6     yes
+1e-3, 100 ps, 6.5 GHz          +0.040    -0.010    -0.024    +0.034    143.8     yes
+1e-3, 50 ps, 5.2 GHz           +0.068    -0.028    -0.002    +0.014    124.6     yes
+2e-3, 50 ps, 6.5 GHz           +0.099    -0.056    -0.014    +0.040    109.0     no
+=============================  ========  ========  ========  ========  ========  ========
+
+The cheapest candidate that agrees is trapezoidal at reltol 1e-3 with a
+50 ps limit and 5.2 GHz pacing, which ``benches/inl.sp`` now carries. It
+reads 0.687% at tt, 0.652% at ss_cold, 0.522% at ff_hot and 0.642% at
+ff_cold, and its runs took 469 to 676 s, against 1236 to 1433 s at a 10 ps
+step. reltol 2e-3 with 6.5 GHz pacing would cost 16 CPU minutes less, but
+it lies 0.099% from the reference at tt, which moved by 0.002% itself, so
+it does not agree. A 100 ps limit outside the windows cost more CPU time
+than 50 ps at tt, ff_hot and ff_cold, so it saves nothing. The earlier
+CI deck's error changes sign from corner to corner and reaches 2.56% of
+span at ff_cold, so the bows must never be judged on it.
+
+The study was not repeated on the ladder of section 13, whose ring runs
+within 1% of the same frequencies at every corner.
+
+13. Attempt 6: balance of the bows
+==================================
+
+Lighter lower stages move every corner's bow down together, so the worst
+condition is least where the upward bow of tt meets the downward bows of
+the slow cold conditions. With the shunt at ctl7 made R/3 the four corners
+balance within 0.7% on the converged deck of section 12 (0.62% at tt, 0.68%
+at ss_cold, 0.52% at ff_hot and 0.63% at ff_cold at 5 ps), but ``make
+crossings`` then read 1.04% at ss, -40 C, 1.32 V (``ss_cold_hv``), whose
+transfer bows downward and compresses at the top of the range, and 0.71% at
+ss, -40 C, 1.08 V with best-case passives (``ss_cold_bcs``). So the balance
+has to take in the crossings as well as the corners.
+
+The shunt at ctl7 was tried in whole units between R/3 and R/2, each drawn
+in the core's row, clean in DRC and LVS, and run in the CI deck of section
+12 on its extraction (``signoff sim study/crossings.toml inl`` on a copy of
+commit 0eb8f7e with the ladder and row changed). The following table gives
+the INL in % of span. The R/2 ladder was run at tt and ss_cold_hv only.
+
+============================  =====  ======  ========  =======  =======  ==========  ===========  ======
+Shunt at ctl7                 Units  w7      tt        ss_cold  ff_hot   ff_cold     ss_cold_hv   Worst
+============================  =====  ======  ========  =======  =======  ==========  ===========  ======
+R/3, three in parallel        3      0.098   0.687     0.652    0.522    0.642       1.044        1.044
+R, R and 2R in parallel       4      0.111   0.793     0.517    0.423    0.545       0.895        0.895
+R, R and 3R in parallel       5      0.117   0.845     0.458    0.373    0.586       0.829        0.845
+R/2, two in parallel          2      0.129   0.960                                   0.760        0.960
+============================  =====  ======  ========  =======  =======  ==========  ===========  ======
+
+At ss_cold_bcs the same ladders read 0.712, 0.585 and 0.522% (R/3, R||R||2R
+and R||R||3R). Weight added to stages 1 to 7 raises tt by about three
+quarters of what it takes off ss_cold_hv, and the two meet near 0.84% with
+3R/7, the ladder with the least worst condition of the four. It is the
+ladder now drawn (``cells/ladder.spice``), with its three-unit branch beside
+the leg filter's unit in the middle of the row (``doc/core_layout.rst``).
+The figures of the drawn ladder at the corners are those of the whole CI
+run (README), and at the crossings those of ``doc/crossings.rst``.
+
+None of the three attempts reaches 0.7% at every corner and crossing, which
+the design point asks for. The bows at tt and ss_cold_hv pull the ladder in
+opposite directions, and with every ladder tried the error at ss_cold_hv
+falls by 0.96 to 1.24% of span from the fourteenth step to the last, a
+compression that the shunts lessen but do not remove. The best attempt
+stands, with 0.845% at tt against the specification's 1.0%.

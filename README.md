@@ -17,7 +17,7 @@ the channel's code, and a sinc-squared filter decimates the codes by 125 to
        |                                       |
        +-- rppd divider -- tap --> [buffer] -- vls
                                                |
-          core:  ladder (inverse R-2R, 27 rppd units, R/3 at ctl7) -> ctl1 .. ctl8
+          core:  ladder (inverse R-2R, 29 rppd units, 3R/7 at ctl7) -> ctl1 .. ctl8
                  ring (8 pseudo-differential current-starved cells)
                  phase buffers -> p0 .. p15
                                                |
