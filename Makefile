@@ -67,7 +67,11 @@ $(BUILD)/layout/core.gds: layout/core.tcl
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: tools-test logic-test signoff
+# The Tcl tests run beside the build, and the logic tests beside the
+# sign-off, whose output waits in files until its end.
+test:
+	$(MAKE) -j4 all tools-test
+	$(MAKE) -j2 logic-test signoff
 
 tools-test:
 	tclsh tests/all.tcl
@@ -89,20 +93,42 @@ logic-test: all
 	cat $(TESTS)/bench.log
 	grep -qx 'failures = 0' $(TESTS)/bench.log && grep -qx 'unknown_outputs = 0' $(TESTS)/bench.log
 
+# The channel's configuration starts first. Its planted faults run last with
+# two cores each and leave the others idle, so the smaller configurations
+# wait until they start (or until the channel ends). Each configuration
+# prints to its own file, and the files are printed in order at the end.
+MAIN_CONFIG := signoff/orgringbridge.toml
+SIGNOFF_OUT := $(BUILD)/signoff-out
+
 signoff: all
 	@echo "== signoff/pending =="
 	@cat signoff/pending
-	@for config in $(CONFIGS); do \
+	@rm -rf $(SIGNOFF_OUT) && mkdir -p $(SIGNOFF_OUT)
+	@run() { \
+	    name=$$(basename $$1 .toml); status=0; \
+	    signoff run $$1 > $(SIGNOFF_OUT)/$$name.log 2>&1 || status=$$?; \
+	    echo $$status > $(SIGNOFF_OUT)/$$name.status; \
+	}; \
+	faults=$(BUILD)/signoff/$$(basename $(MAIN_CONFIG) .toml)/faults; \
+	rm -rf $$faults; run $(MAIN_CONFIG) & main=$$!; \
+	while kill -0 $$main 2>/dev/null && [ ! -d $$faults ]; do sleep 5; done; \
+	for config in $(filter-out $(MAIN_CONFIG),$(CONFIGS)); do run $$config; done; \
+	wait
+	@failed=0; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
 	    echo "== signoff run $$config =="; \
-	    status=0; signoff run $$config || status=$$?; \
-	    table=$(BUILD)/signoff/$$(basename $$config .toml)/spec/table.md; \
+	    cat $(SIGNOFF_OUT)/$$name.log; \
+	    table=$(BUILD)/signoff/$$name/spec/table.md; \
 	    if [ -f $$table ]; then echo "== $$table =="; cat $$table; fi; \
-	    for log in $(BUILD)/signoff/$$(basename $$config .toml)/faults/*/run.log; do \
+	    for log in $(BUILD)/signoff/$$name/faults/*/run.log; do \
 	        [ -f $$log ] || continue; echo "== $$log =="; \
 	        grep -E '^(PASS|FAIL|ERROR|OPEN) |^ +(fail|error) [a-z_0-9]+:' $$log || true; \
 	    done; \
-	    [ $$status -eq 0 ] || exit 1; \
-	done
+	    status=$$(cat $(SIGNOFF_OUT)/$$name.status 2>/dev/null); \
+	    [ "$$status" = 0 ] || { echo "== signoff run $$config exited with '$$status' =="; failed=1; }; \
+	done; \
+	exit $$failed
 
 # ----------------------------------------------------------------------------
 # Design studies (not gates)
