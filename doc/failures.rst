@@ -85,6 +85,14 @@ its cause and its fix.
      - None yet: a level select of 0.525 to 0.6 VDD does not bring every
        corner below 2.2%, and the row stays pending (window study,
        section 10)
+   * - With R/3 at ctl7 the INL read 1.04% at ss, -40 C, 1.32 V in
+       ``make crossings``, while every corner stayed within 0.69%
+     - The ladder had been balanced on the four corners alone, and at that
+       crossing the transfer bows downward and compresses over the last
+       steps of the range
+     - 3R/7 at ctl7 (two units and a branch of three in parallel), which
+       balances tt against that crossing: 0.85% there and 0.868% at tt in
+       CI (window study, section 13)
 
 2. Logic
 ========
@@ -303,6 +311,23 @@ its cause and its fix.
        next step after every ``resume``
      - The condition stays true once it has been met
      - ``delete all`` before ``resume``
+   * - The whole CI run of commit c8cb888 took 2542 s on 8 cores, over the
+       40 minutes that CI may take, with its runs adding up to 231 CPU
+       minutes
+     - The converged INL deck makes the channel's sign-off 30 minutes long,
+       its planted faults then run with two cores each for 8.5 minutes,
+       and the smaller configurations ran before the channel's, one after
+       another
+     - The smaller configurations run while the channel's faults run, and
+       the Tcl and logic tests beside the build and the sign-off
+   * - The flow bench stopped at "No rule to make target 2_1_floorplan.sdc"
+       in the whole CI run of commit 5b80ce2
+     - ``make test`` now runs the sign-off from a make with -j2, and its
+       MAKEFLAGS reached the stock flow's make, whose steps are not safe in
+       parallel
+     - ``flow/flow.tcl`` clears MAKEFLAGS, MFLAGS and MAKELEVEL before it
+       calls the stock flow; the flow then ends as before with -j2 set
+       (setup slack 0.118 ns, no violation)
 
 4. Layout
 =========

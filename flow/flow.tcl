@@ -113,6 +113,12 @@ proc flow::main {arguments} {
     }
     file mkdir $work
 
+    # The stock flow's steps are not safe in parallel, so a -j of a calling
+    # make must not reach it.
+    foreach name {MAKEFLAGS MFLAGS MAKELEVEL} {
+        unset -nocomplain ::env($name)
+    }
+
     # stock flow to the final database
     run [file join $work orfs.log] make -C $home DESIGN_CONFIG=[file join $root flow config.mk] \
         WORK_HOME=$work FLOW_HOME=$home finish
