@@ -141,9 +141,10 @@ vleg          Metal3     left end of its track in the control channel
 6. Verification
 ===============
 
-``signoff run signoff/core.toml -j 2`` finds no error in the kit's KLayout
-DRC deck, matches the layout to ``cells/core.spice`` in LVS (180 devices and
-20 ports), and extracts 945 fF of wiring, which every core row simulates.
+In the whole CI run of commit 1593b62, ``signoff run signoff/core.toml``
+finds no error in the kit's KLayout DRC deck, matches the layout to
+``cells/core.spice`` in LVS (183 devices and 20 ports), and extracts 987 fF
+of wiring, which every core row simulates.
 Density and antenna rules are not run on the core. The planted fault
 ``tests/faults/ladder_unit_left_out.patch`` leaves the series unit between
 ctl5 and ctl4 out of the row, and LVS fails on it.
@@ -161,16 +162,17 @@ the schematic at each corner (``signoff sim signoff/core.toml core_ends
 Corner     f_min extracted      f_max extracted      f_min schematic      f_max schematic
            (MHz)                (MHz)                (MHz)                (MHz)
 =========  ===================  ===================  ===================  ===================
-tt         234.5                305.6                235.2                298.2
-ss_cold    148.5                203.2                155.4                209.3
-ff_hot     245.2                290.7                242.4                283.6
-ff_cold    459.5                612.4                442.8                572.2
+tt         246.9                298.4                235.2                298.2
+ss_cold    158.3                198.4                155.4                209.3
+ff_hot     253.7                285.5                242.4                283.6
+ff_cold    486.2                596.5                442.8                572.2
 =========  ===================  ===================  ===================  ===================
 
-The drawn core runs 4.4% slower than the schematic at the bottom of the
-range at ss_cold and up to 7% faster at ff_cold. The schematic gives each
-device of the input pair the drain of a single finger, while the drawn pair
-shares one middle drain between its two fingers, about 56% of that area.
-The smaller junction offsets the wiring, and more than offsets it at the
-fast corners. Row ``core_f_min`` is met at every corner, with 148.5 MHz at
-ss_cold against 100 MHz.
+The extracted figures come from that CI run with the 3R/7 ladder, and the
+schematic ones from a run of an earlier ladder, which was not repeated.
+
+The schematic gives each device of the input pair the drain of a single
+finger, while the drawn pair shares one middle drain between its two
+fingers, about 56% of that area, so the smaller junction offsets part of the
+wiring. Row ``core_f_min`` is met at every corner, with 158.3 MHz at ss_cold
+against 100 MHz.

@@ -97,19 +97,21 @@ ff_cold    ff       1.32      3.6        -40        bcs
 =========  =======  ========  =========  =========  ========
 
 The blocks were also run at eight crossings of the range outside CI
-(``doc/crossings.rst``).
+(``doc/crossings.rst``). Every row is met there but the out-of-reach span,
+and the worst INL is 0.85% at ss, -40 C, 1.32 V.
 
 4. Electrical characteristics
 =============================
 
-Every row below is simulated by ``signoff run signoff/orgringbridge.toml``
-in the whole CI run of commit 9bf0eac on a clean clone, at the four corners
-of section 3.1, unless the row names fewer. The core (ladder, ring and phase
-buffers) is simulated from its capacitance-only extraction, and the bias,
-buffers and divider from their schematics, as they are not drawn yet. The
-model rows come from the real-number model, whose parameters are taken from
-block runs of the extracted core at the same corner. The following table
-gives the worst figure of each row and the corner where it occurs.
+Every row below is simulated and judged by ``signoff run
+signoff/orgringbridge.toml`` in the whole CI run of commit 1593b62 on a clean
+clone, at the four corners of section 3.1, unless the row names fewer. The
+core (ladder, ring and phase buffers) is simulated from its capacitance-only
+extraction, and the bias, buffers and divider from their schematics, as they
+are not drawn yet. The model rows come from the real-number model, whose
+parameters are taken from block runs of the extracted core at the same
+corner. The following table gives the worst figure of each row and the
+corner where it occurs.
 
 .. list-table::
    :header-rows: 1
@@ -123,103 +125,101 @@ gives the worst figure of each row and the corner where it occurs.
      - Status
    * - INL of input to frequency, 17 steps, best-fit line (% of span)
      - at most 1.0
-     - 1.22 (tt 1.14, ss_cold 0.19, ff_hot 0.25)
-     - ff_cold
+     - 0.868 (ss_cold 0.458, ff_hot 0.363, ff_cold 0.532)
+     - tt
      - extracted core
-     - missed, pending
+     - met
    * - INL over 10 fixed-seed mismatch samples at tt (% of span)
      - at most 1.5
-     - 1.45 (1.19 to 1.45)
-     - tt, sample 3
+     - 0.969 (0.702 to 0.969)
+     - tt, sample 1
      - extracted core
      - met
    * - Lowest ring frequency over the input range (MHz)
      - at least 100
-     - 157.7
+     - 158.6
      - ss_cold
      - extracted core
      - met
    * - Highest ring frequency over the input range (MHz)
      - at most 800
-     - 600.1
+     - 586.7
      - ff_cold
      - extracted core
      - met
    * - Ring frequency span over the input range (MHz)
      - at least 400
-     - 29.9 (47.7 tt, 37.6 ss_cold, 110.8 ff_cold)
+     - 29.1 (45.4 tt, 35.9 ss_cold, 98.1 ff_cold)
      - ff_hot
      - extracted core
      - out of reach, pending
    * - Phase margin of each buffer, loaded by the network (degrees)
      - at least 55
-     - 69.8
+     - 69.3
      - ff_hot, level buffer
      - schematic buffers
-     - met (tabled)
+     - met
    * - Ring start after both supplies ramp in 10 us (us)
      - at most 0.5
      - 0.0041
      - ss_cold, latched start
      - extracted core
-     - met (tabled)
+     - met
    * - Bias settled within 10% after the ramp (us)
      - at most 0.5
      - 0
      - every corner
      - schematic
-     - met (tabled)
+     - met
    * - Smallest rise of eight-code averages on a full-scale ramp, tt (counts)
      - at least 0.125
      - 2.125
      - tt
      - extracted core, logic in d_cosim
-     - met (tabled)
+     - met
    * - Smallest rise of eight-code averages on a full-scale ramp (counts)
      - at least 0.125
-     - 1.375
+     - 0.75
      - ff_hot
      - extracted core, logic in d_cosim
-     - met (tabled)
+     - met
    * - Power at mid-scale, logic included, bridge excluded (mW)
      - at most 2.0
-     - 1.47
+     - 1.48
      - tt only
      - extracted core, standard cells, Liberty
-     - met (tabled)
+     - met
    * - SNDR, -6 dBFS tone, 50 kHz band (dB)
      - at least 36
-     - 41.1 (50.5 ss_cold, 57.3 ff_hot, 47.0 ff_cold)
+     - 42.1 (48.0 ss_cold, 62.1 ff_hot, 51.2 ff_cold)
      - tt
      - model
-     - met (tabled)
+     - met
    * - Model against extracted core, nine inputs (% of span)
      - at most 1.0
-     - 0.061
+     - 0.023
      - ff_cold
      - model against extracted
-     - met (tabled)
+     - met
    * - Stretch: INL (% of span)
      - at most 0.5
-     - 1.22
-     - ff_cold
+     - 0.868
+     - tt
      - extracted core
      - missed (stretch)
    * - Stretch: SNDR (dB)
      - at least 44
-     - 41.1
+     - 42.1
      - tt
      - model
      - missed (stretch)
 
-signoff 1.6c stops judging the rows at the frequency-span row, because it
-reads the locked out-of-reach records as file names, so the rows after it
-are simulated and tabled but not judged ("tabled" above); the figures are
-those of its table. The INL rows are judged on the CI deck, which takes trapezoidal steps at a
-relative tolerance of 1e-3 to fit the run budget. The model bench measures
-the same extracted core with gear steps at reltol 1e-4 at 17 inputs and
-reads a lower bow (section 6), so part of the CI figure is numerical
-(``doc/window_study.rst``, section 10.2).
+The INL deck takes trapezoidal steps at reltol 1e-3 with its measuring
+windows paced near 30 ps. Against a reference found by halving the step
+limit to 5 ps, it read within 0.07% of span at every corner
+(``doc/window_study.rst``, section 12). The shunt at ctl7 (3R/7) balances
+the upward bow at tt against the downward bow of the slow cold conditions
+(section 13 of the same document).
 
 4.1 Transfer
 ------------
@@ -235,10 +235,10 @@ following table (figures of the model bench in the same CI run).
 ==========  ===============  ============  ========  ============  ================
 Corner      Gain (MHz/V)     Offset (MHz)  INL (%)   SNDR (dB)     Agreement (%)
 ==========  ===============  ============  ========  ============  ================
-tt          101.9            271.0         1.00      41.1          0.011
-ss_cold     87.5             176.9         0.36      50.5          0.008
-ff_hot      60.4             269.6         0.18      57.3          0.012
-ff_cold     199.9            537.0         0.55      47.0          0.061
+tt          97.9             271.2         0.89      42.1          0.013
+ss_cold     84.1             177.1         0.47      48.0          0.006
+ff_hot      57.1             269.4         0.27      62.1          0.013
+ff_cold     192.1            537.5         0.45      51.2          0.023
 ==========  ===============  ============  ========  ============  ================
 
 Gain and offset are those of the best-fit line of ring frequency against the
@@ -281,14 +281,14 @@ table (power bench, same CI run).
 =======================================  ============  =====================================
 Part                                     Power (mW)    Source
 =======================================  ============  =====================================
-Analog blocks on VDD (core, divider)     0.759         extracted core, transistors
+Analog blocks on VDD (core, divider)     0.761         extracted core, transistors
 Analog blocks on VDDA (bias, buffers)    0.139         schematic, transistors
 Ring-rate flops                          0.078         kit's standard-cell SPICE
-Clock-rate logic                         0.497         Liberty estimate (OpenSTA, typical)
-Total                                    1.472         limit 2.0
+Clock-rate logic                         0.503         Liberty estimate (OpenSTA, typical)
+Total                                    1.481         limit 2.0
 =======================================  ============  =====================================
 
-The ring runs at 265.9 MHz in this run. The clock-rate part is estimated by
+The ring runs at 265.2 MHz in this run. The clock-rate part is estimated by
 OpenSTA from the typical Liberty with the switching activity of a short
 Icarus run of the synthesised logic at mid-scale (989 instances). The same
 estimate puts the ring-rate flops at 0.167 mW, about twice their simulated
@@ -304,15 +304,15 @@ CI run.
 =============================================  ============  ===============================
 Contribution                                   Figure        Note
 =============================================  ============  ===============================
-INL of ring and ladder, model, tt              1.00%         HD2 near -41 dBc at -6 dBFS
-INL of the core's own frequencies, 17 inputs   0.89%         gear steps at reltol 1e-4
+INL of ring and ladder, model, tt              0.89%         HD2 near -42 dBc at -6 dBFS
+INL of the core's own frequencies, 17 inputs   0.80%         gear steps at reltol 1e-4
 Input buffer gain error                        -0.09%        gain 0.99908, shifts gain only
 Input buffer offset                            0.25 mV       0.05% of the 480 mV range
 Level buffer offset                            0.16 mV       shifts offset only
-Mismatch, worst of 10 samples (CI deck)        1.45%         against 1.14% nominal
+Mismatch, worst of 10 samples (CI deck)        0.97%         against 0.87% nominal
 Jitter per stage, estimate                     871 fs        random walk of the phase
 Quantisation                                   1/16 period   first-order shaped, OSR 250
-SNDR, all of the above in the model            41.1 dB       limit 36 dB
+SNDR, all of the above in the model            42.1 dB       limit 36 dB
 =============================================  ============  ===============================
 
 The second harmonic of the remaining upward bow sets the SNDR. The noise
@@ -332,31 +332,30 @@ is plotted below.
 ===============
 
 The rows in the following table are missed and stay on the pending list,
-``signoff/pending``, with their best figures.
+``signoff/pending``, with their best figures, except the stretch rows,
+which gate nothing.
 
 =====================================  ============  ==========================================
 Row                                    Limit         Best figure and reason
 =====================================  ============  ==========================================
-INL, every corner                      1.0%          1.14% tt and 1.22% ff_cold in CI; the
-                                                     core reads 0.89% and 0.47% with exact
-                                                     steps (model bench), and the CI deck's
-                                                     trapezoidal steps add the rest
-Frequency span, every corner           400 MHz       29.9 MHz at ff_hot; out of reach
-Stretch INL                            0.5%          1.22% at ff_cold
-Stretch SNDR                           44 dB         41.1 dB at tt
+Frequency span, every corner           400 MHz       29.1 MHz at ff_hot; out of reach
+Stretch INL                            0.5%          0.868% at tt
+Stretch SNDR                           44 dB         42.1 dB at tt
 =====================================  ============  ==========================================
 
 The frequency span is out of reach with INL held near 1%: a span of
 400 MHz inside 100 to 800 MHz needs a frequency ratio of about 2.9 over the
 input range at every corner, while binary ladder weights on a MOS stage law
-keep the INL within 1% only up to a ratio near 1.5. Five attempts at the
-linearity are recorded in ``doc/window_study.rst`` (sections 4, 6, 7, 10.3
-and 11).
+keep the INL within 1% only up to a ratio near 1.5. The attempts at the
+span are recorded in ``doc/span/``, and those at the linearity in
+``doc/window_study.rst`` (sections 4, 6, 7, 10.3, 11 and 13). The design
+point of 0.7% at every corner and crossing is missed at tt (0.868%) and at
+ss, -40 C, 1.32 V (0.85%), after three recorded attempts at the ladder.
 
 7. Layout
 =========
 
-The drawn core (ladder, ring and phase buffers, 15,602 um2) is clean in DRC
+The drawn core (ladder, ring and phase buffers, 15,768 um2) is clean in DRC
 and matches its schematic in LVS (``signoff run signoff/core.toml``). It is
 described in ``doc/core_layout.rst`` and shown below.
 
@@ -365,8 +364,8 @@ described in ``doc/core_layout.rst`` and shown below.
 8. Verification
 ===============
 
-``make test`` runs the Tcl and logic tests and then ``signoff run`` on both
-configurations. Only a SIGNOFF PASS is signed off. The plots of this
+``make test`` runs the Tcl and logic tests and ``signoff run`` on every
+configuration in ``signoff/``. Only a SIGNOFF PASS is signed off. The plots of this
 datasheet are made by ``make plots`` from the last signoff run
 (``tools/plot.tcl``), and the layout picture by ``layout/picture.py`` in
 KLayout.

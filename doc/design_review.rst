@@ -316,7 +316,7 @@ following table.
 
 CI runs on 8 cores and must end within 40 minutes. The runs of all
 configurations, each counted as its wall time in signoff's logs while eight
-runs share the machine, must add up to at most 260 CPU minutes, and no run
+runs share the machine, must add up to at most 300 CPU minutes, and no run
 may take more than 20 minutes. ``.ci/run`` prints, for every configuration,
 the sum and the longest run of the whole and of each bench, check and
 planted fault (``tools/run_times.tcl``), so the budget below can be filled
@@ -327,31 +327,44 @@ log's last change.
 5.1 Budget
 ----------
 
-The following table gives the CPU minutes of each part in the whole CI run
-of commit 75f1215, its budget, and a projection for the present decks. The
-projection scales that run's part by the ratio of the present deck's CPU
-time to the earlier deck's, summed over the four corners of section 5.2.
+The following table gives the CPU minutes of each part in the whole CI runs
+of commits c8cb888 and 1593b62 (the second with the smaller configurations
+moved into the channel's fault phase, no deck changed), and the budget.
 
 ==============================  =====  ========  ========  ========
-Part                            Runs   75f1215   Budget    Present
+Part                            Runs   c8cb888   1593b62   Budget
 ==============================  =====  ========  ========  ========
-inl, 4 corners and 10 samples   14     88        140       (a)
-channel                         4      48        50 (b)    34
-startup                         4      32        25        28
-model                           4      18        22 (c)    18
-flow, power, loop, logic        7      11        15        11
-planted faults                         1         20 (d)    1
-core, buffer and bias                  5         15        5
+inl, 4 corners and 10 samples   14     133.7     121.1     205
+channel                         4      27.9      34.3      26
+startup                         4      24.9      26.7      21
+model                           4      14.0      16.5      14
+flow, power, loop, logic        7      8.7       10.4      12
+planted faults, run last        10     16.2      16.0      14
+core, buffer and bias           8      5.9       5.8       8
+Whole run                              231.4     231.0     300
+Wall time (s)                          2542      2346      2400
 ==============================  =====  ========  ========  ========
 
-(a) set by the converged INL deck. (b) with the ratiometric frames. (c) with
-the ratiometric mode. (d) with the fault that moves the model.
+The whole run stays within its budget with about 70 CPU minutes to spare,
+which the modes and drawn blocks that follow need. The channel, start-up
+and model benches run 2 to 8 minutes over their lines with decks unchanged
+since those lines were measured, because a run's wall time grows with the
+load beside it (the channel's four runs took 27.9 and 34.3 minutes in the
+two runs), and the planted faults 2 minutes over, because the model that
+the fourth fault reruns takes four corners. The wall time of 2346 s leaves
+under a minute of the 40 that CI may take.
 
-The parts other than ``inl`` come to 97 CPU minutes, so with the converged
-INL deck at its budget of 140 and the fault that moves the model at about 14
-the whole run would take about 251. The start-up bench stays 3 minutes over
-its budget: its ramp run cannot take a longer step (section 5.2), and the
-latched runs, now about a quarter of the bench, are kept at 0.6 us.
+The wall time is set by the order of the runs, which the locked rows fix.
+The fourteen INL runs fill two waves of about 9.5 minutes each, the
+channel's run at ff_cold (11.3 minutes) starts only when the second wave
+ends, and the planted faults then run with two cores each, so the model's
+four corners take two rounds of about 4 minutes. In the run of commit
+c8cb888 the core's configuration added 2.3 minutes before the channel's
+started, and the build and Tcl tests 1.2 minutes; both now run beside other
+work. In the run of commit 1593b62 the channel's checks took 1800 s and its
+planted faults 517 s. A shorter channel run at ff_cold or a cheaper model
+bench is the next saving, since each sits on the path that sets the wall
+time.
 
 5.2 Savings
 -----------
@@ -483,10 +496,10 @@ gives the time-outs.
 ===========  ================================  ==========  ========  ==========
 Bench        Longest run                       Here (s)    CI (s)    Time-out
 ===========  ================================  ==========  ========  ==========
-inl          set with the converged INL deck                          14 min
+inl          ff_cold, CI run of c8cb888                    693       17 min
 startup      ff_cold                           496         670       17 min
 channel      ff_cold                           604         815       20 min
-model        ff_cold                           204         275       7 min
+model        ff_cold                           204         275       8 min
 flow         (no corners)                      287         387       10 min
 power        tt                                176         238       6 min
 loop         ff_cold                           4           6         1 min
@@ -528,7 +541,7 @@ findings are listed in the following table.
      - Every later row and every fault went unjudged
      - The locked row names three record files, ``doc/span/*.rst``, one
        attempt each
-     - Whole CI run of commit @CI@: every row of ``signoff/orgringbridge.toml``
+     - Whole CI run of commit 1593b62: every row of ``signoff/orgringbridge.toml``
        and all four planted faults judged, ``f_span`` printed as unmet and
        out of reach
    * - RV8
@@ -559,7 +572,7 @@ findings are listed in the following table.
        (``tests/faults/ladder_shunt_on_vin.patch``, schematic and drawn
        row), which bows the transfer that the model is built from
      - Planted fault ``ladder_shunt_on_vin`` on ``spec:sndr``, judged
-       caught in the whole CI run of commit @CI@ (@FAULTSNDR@)
+       caught in the whole CI run of commit 1593b62 (SNDR 29.4 dB at tt, and below 36 dB at all four corners)
    * - RV11
      - The crossings table came from the earlier ladder (2R at ctl7), and
        two start-up cells had stopped on a numerical error.
@@ -608,7 +621,7 @@ table.
      - CI over its budget
      - Savings first, then the cheapest deck that agrees; the budget is set
        for 8 cores
-     - Section 5.1 (run times of the whole CI run of commit @CI@)
+     - Section 5.1 (run times of the whole CI run of commit 1593b62)
    * - BR4
      - After the balance a ladder slip must raise the INL to about 2.5% to
        move the model's SNDR below 33 dB; the 2R shunt at ctl7 gives only
@@ -616,14 +629,14 @@ table.
      - The fourth fault might not be caught
      - A slip that puts weight on the lower stages, chosen by single model
        runs at the four corners
-     - ``ladder_shunt_on_vin`` (@FAULTSNDR@)
+     - ``ladder_shunt_on_vin`` (SNDR 29.4 dB at tt, and below 36 dB at all four corners)
    * - BR5
      - The plan gave the ladder as one unit between vin and vls, and the
        phase-margin row's margin at ff, 125 C, 1.08 V had not been rerun
        with the final shunts.
      - Minor
      - ``loop`` rerun at the crossings with the final 3R/7 ladder
-     - ``doc/crossings.rst``: @BR5@
+     - ``doc/crossings.rst``: 68.2 degrees at ff, 125 C, 1.08 V, level buffer at 0.3 VDD
 
 8. Review of the landed balance
 ===============================
@@ -669,4 +682,4 @@ channel runs. Its findings are listed in the following table.
      - Records untrue
      - Records written from the final CI run
      - ``signoff/pending``, README and ``doc/window_study.rst`` from the
-       whole CI run of commit @CI@
+       whole CI run of commit 1593b62

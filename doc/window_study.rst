@@ -17,7 +17,9 @@ the control level
    c_k = V_{LS} + w \, 2^{\,k-8} \, (V_{in} - V_{LS}), \qquad k = 1 \ldots 8,
 
 where w is the top weight. The input reaches ctl8 through one series unit,
-so w is one half, and stage 1 stays within 1/256 of the input step of V_LS.
+so w is one half in a plain R-2R ladder, and stage 1 stays within 1/256 of
+the input step of V_LS. The shunt at ctl7 of section 13 sets w to 0.447
+and the weight of ctl7 to 0.117.
 A stage delay depends on its own control, and the ring period is twice the
 sum of the eight delays. Each stage is a pair of inverters whose pull-downs
 are starved by their own tails. A tail is a main device gated by the
@@ -27,14 +29,17 @@ runs on the subthreshold current of the main device alone.
 The design is set for linearity first. The following table gives the chosen
 point, which holds the INL within 0.55% of span at every corner and
 crossing of section 5 and the ring within 114 to 526 MHz in the stepped
-runs of the schematic core. On the extracted core the INL bench reads 0.74
-to 2.21% (section 10).
+runs of the schematic core. On the extracted core the ladder's lower stages
+were then made lighter, with the shunt at ctl7 now 3R/7 (sections 11 and
+13), and the INL bench reads 0.36 to 0.87% at the corners on a deck whose
+step error is measured (section 12).
 
 =====================  ==========================================
 Quantity               Value
 =====================  ==========================================
 Level select V_LS      0.575 VDD, 23 of the divider's 40 units
-Top ladder weight w    1/2, one series unit from vin to ctl8
+Top ladder weight w    0.447, one series unit from vin to ctl8
+Shunt at ctl7          3R/7, two units and a branch of three
 Leg                    0.5 of the main starving device
 Ladder node capacitor  0.5 pF cmim on each of ctl1 to ctl8
 Leg gate filter        one 20 kOhm unit and 1 pF cmim
@@ -587,7 +592,8 @@ agree with the model bench (0.89% and 0.47%), so the circuit meets the 1.0%
 row at every corner and the CI deck's misses are its steps'. A 20 ps limit
 on all fourteen INL runs would add about 60 CPU minutes and a 30 ps limit
 about 25, against a CI budget of 180 CPU minutes that the runs already fill,
-so the deck keeps 50 ps and the row stays pending with these figures.
+so the deck kept 50 ps and the row stayed pending with these figures. The
+deck of section 12 replaced it.
 
 12. Numerical error of the INL deck
 ===================================

@@ -28,9 +28,9 @@ the channel's code, and a sinc-squared filter decimates the codes by 125 to
 
 ## Results
 
-Every row of the specification is simulated by `signoff run` in CI. The
-following table gives each row's worst figure over the corners (tt,
-ss_cold, ff_hot, ff_cold) from the whole CI run of commit 9bf0eac on a clean
+Every row of the specification is simulated and judged by `signoff run` in
+CI. The following table gives each row's worst figure over the corners (tt,
+ss_cold, ff_hot, ff_cold) from the whole CI run of commit 1593b62 on a clean
 clone. The core (ladder, ring and phase buffers) is simulated from its
 extraction, and the bias, buffers and divider from their schematics, as they
 are not drawn yet. The datasheet, `doc/datasheet.rst`, gives every corner,
@@ -38,47 +38,45 @@ the error budget and the plots.
 
 | Row | Limit | Figure | Worst corner | View | Status |
 |---|---|---|---|---|---|
-| INL, % of span | at most 1.0 | 1.22 (1.14 tt, 0.19 ss_cold, 0.25 ff_hot) | ff_cold | extracted | pending |
-| INL over 10 mismatch samples, % | at most 1.5 | 1.45 (1.19 to 1.45) | tt sample 3 | extracted | met |
-| Lowest ring frequency, MHz | at least 100 | 157.7 | ss_cold | extracted | met |
-| Highest ring frequency, MHz | at most 800 | 600.1 | ff_cold | extracted | met |
-| Frequency span, MHz | at least 400 | 29.9 | ff_hot | extracted | out of reach, pending |
-| Buffer phase margin, degrees | at least 55 | 69.8 | ff_hot, level buffer | schematic buffers | met (tabled) |
-| Ring start after the supply ramp, us | at most 0.5 | 0.0041 | ss_cold | extracted | met (tabled) |
-| Bias start after the supply ramp, us | at most 0.5 | 0 | every corner | schematic | met (tabled) |
-| Smallest rise of eight-code averages on the ramp, tt, counts | at least 0.125 | 2.125 | tt | extracted, logic in d_cosim | met (tabled) |
-| Smallest rise of eight-code averages on the ramp, counts | at least 0.125 | 1.375 | ff_hot | extracted, logic in d_cosim | met (tabled) |
-| Power at mid-scale, logic included, mW | at most 2.0 | 1.472 (analog 0.897, ring-rate flops 0.078, clock-rate logic 0.497 as a Liberty estimate) | tt | extracted core, kit's cells, Liberty estimate | met (tabled) |
-| SNDR at -6 dBFS in 50 kHz, dB | at least 36 | 41.1 (50.5 ss_cold, 57.3 ff_hot, 47.0 ff_cold) | tt | model | met (tabled) |
-| Model against extracted core, % of span | at most 1.0 | 0.061 | ff_cold | model against extracted | met (tabled) |
-| Logic bench, failed checks | 0 | 0 | | RTL | met (tabled) |
-| Reset test, unknown outputs | 0 | 0 | | RTL | met (tabled) |
-| Setup slack of the routed logic, ns | at least 0 | 0.118 (fast corner 0.418) | | routed | met (tabled) |
-| Hold slack of the routed logic, ns | at least 0 | 0.109 (slow corner 0.257) | | routed | met (tabled) |
-| Routing and antenna violations | 0 | 0 | | routed | met (tabled) |
+| INL, % of span | at most 1.0 | 0.868 (0.458 ss_cold, 0.363 ff_hot, 0.532 ff_cold) | tt | extracted | met |
+| INL over 10 mismatch samples, % | at most 1.5 | 0.969 (0.702 to 0.969) | tt sample 1 | extracted | met |
+| Lowest ring frequency, MHz | at least 100 | 158.6 | ss_cold | extracted | met |
+| Highest ring frequency, MHz | at most 800 | 586.7 | ff_cold | extracted | met |
+| Frequency span, MHz | at least 400 | 29.1 | ff_hot | extracted | out of reach, pending |
+| Buffer phase margin, degrees | at least 55 | 69.3 | ff_hot, level buffer | schematic buffers | met |
+| Ring start after the supply ramp, us | at most 0.5 | 0.0041 | ss_cold | extracted | met |
+| Bias start after the supply ramp, us | at most 0.5 | 0 | every corner | schematic | met |
+| Smallest rise of eight-code averages on the ramp, tt, counts | at least 0.125 | 2.125 | tt | extracted, logic in d_cosim | met |
+| Smallest rise of eight-code averages on the ramp, counts | at least 0.125 | 0.75 | ff_hot | extracted, logic in d_cosim | met |
+| Power at mid-scale, logic included, mW | at most 2.0 | 1.481 (analog 0.899, ring-rate flops 0.078, clock-rate logic 0.503 as a Liberty estimate) | tt | extracted core, kit's cells, Liberty estimate | met |
+| SNDR at -6 dBFS in 50 kHz, dB | at least 36 | 42.1 (48.0 ss_cold, 62.1 ff_hot, 51.2 ff_cold) | tt | model | met |
+| Model against extracted core, % of span | at most 1.0 | 0.023 | ff_cold | model against extracted | met |
+| Logic bench, failed checks | 0 | 0 | | RTL | met |
+| Reset test, unknown outputs | 0 | 0 | | RTL | met |
+| Setup slack of the routed logic, ns | at least 0 | 0.118 (fast corner 0.418) | | routed | met |
+| Hold slack of the routed logic, ns | at least 0 | 0.109 (slow corner 0.257) | | routed | met |
+| Routing and antenna violations | 0 | 0 | | routed | met |
 
-The CI deck of the INL row takes trapezoidal steps of at most 50 ps to fit
-the run budget. With 20 ps steps the same deck reads 0.92% at tt and 0.46% at
-ff_cold, and the model bench, which runs the core with gear steps, 0.89% and
-0.47%, so the circuit meets the row and the misses are the deck's steps
-(`doc/window_study.rst`, section 11.1). The row stays on `signoff/pending`
-with these figures.
+The stretch rows are printed and gate nothing: INL 0.868% against 0.5%,
+and SNDR 42.1 dB against 44 dB, both at tt. The four planted faults are
+each judged caught in the same run: the missing Miller capacitor (8.7
+degrees at ff_cold), the swapped first difference (6822 failed checks), the
+ctl3 shunt returned to vin (SNDR 29.4 to 35.99 dB, below 36 dB at every
+corner) and the unit resistor left out of the drawn row (LVS).
 
-signoff 1.6c stops judging the specification rows at the frequency-span row,
-because it reads the locked out-of-reach records as file names, so the rows
-after it in the locked order are simulated and tabled but not judged
-("tabled" above). `make test` prints signoff's table
-(`build/signoff/NAME/spec/table.md`) after each run, and the item stays open
-on the pending list with a reason starting `tool:`. For the same reason
-signoff does not judge the planted missing Miller capacitor and swapped first
-difference, whose own runs read 8.72 degrees at ff_cold against 55 and 6822
-failed checks against 0; `make test` prints those runs' figures too.
+The INL deck takes trapezoidal steps with the measuring windows paced near
+30 ps. A study of step limits, tolerances and pacing against a reference
+found by halving the step to 5 ps puts it within 0.07% of span of the
+converged figure at every corner (`doc/window_study.rst`, section 12). The
+ladder's shunt at ctl7 (3R/7) balances the upward bow at tt against the
+downward bow at ss, -40 C, 1.32 V, the worst crossing of the operating
+range, which reads 0.85% (`doc/crossings.rst`, and section 13 of the window
+study).
 
-CI run time: the whole CI run of commit 9bf0eac took 1623 s on 8 cores; its
-simulation, flow and logic runs added up to 161.7 CPU minutes for the channel
-and 4.6 for the core, the longest being the channel at ff_cold with 13.4
-minutes (`doc/design_review.rst`, section 5). `.ci/run` prints the summed time of each configuration
-at the end of its log.
+CI run time: the whole CI run of commit 1593b62 took 2346 s on 8 cores, and
+its runs added up to 231.0 CPU minutes, the longest being the channel at ff_cold with 12.9 minutes
+(`doc/design_review.rst`, section 5). `.ci/run` prints the summed time of
+each configuration at the end of its log.
 
 ## Building and testing
 
@@ -88,7 +86,7 @@ under `$PDK_ROOT`:
 | Command | What it does |
 |---|---|
 | `make` | builds the logic's d_cosim library with vlnggen and its standard-cell netlist with Yosys |
-| `make test` | runs the Tcl and logic tests (the logic bench among them), prints `signoff/pending`, then `signoff run` on every configuration in `signoff/` |
+| `make test` | builds and runs the Tcl tests side by side, then the logic tests (the logic bench among them) beside `signoff run` on every configuration in `signoff/`, after printing `signoff/pending`; the channel's configuration starts first, and the others run while its planted faults run |
 
 `make test` is the test command of CI (`.ci/run`). `make flow` runs the
 OpenROAD flow of the logic on its own (`build/flow`). `make window` runs the
