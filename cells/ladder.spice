@@ -9,9 +9,9 @@
 * ctl7 every node looks back into the ladder as one unit and halves the
 * weight, from 0.058 at ctl6. The ring's delay law bows the transfer upward
 * at both ends at tt and downward at ss, -40 C, and these weights balance
-* the two bows over the corners and crossings (window study, section 13). The shunts return straight to vls, because a
-* resistor in series with vls would carry the ladder current and put a common
-* weight on every stage.
+* the two bows over the corners and crossings (window study, section 13).
+* The shunts return straight to vls, because a resistor in series with vls
+* would carry the ladder current and put a common weight on every stage.
 
 .subckt ladder vin vls ctl1 ctl2 ctl3 ctl4 ctl5 ctl6 ctl7 ctl8 vss
 
