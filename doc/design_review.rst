@@ -352,7 +352,10 @@ since those lines were measured, because a run's wall time grows with the
 load beside it (the channel's four runs took 27.9 and 34.3 minutes in the
 two runs), and the planted faults 2 minutes over, because the model that
 the fourth fault reruns takes four corners. The wall time of 2346 s leaves
-under a minute of the 40 that CI may take.
+under a minute of the 40 that CI may take. The whole CI run of commit
+18cf59d, which changed a comment only, took 2092 s with runs adding up to
+204.9 CPU minutes, so the load alone moves the wall time by about four
+minutes.
 
 The wall time is set by the order of the runs, which the locked rows fix.
 The fourteen INL runs fill two waves of about 9.5 minutes each, the

@@ -75,7 +75,9 @@ study).
 
 CI run time: the whole CI run of commit 1593b62 took 2346 s on 8 cores, and
 its runs added up to 231.0 CPU minutes, the longest being the channel at ff_cold with 12.9 minutes
-(`doc/design_review.rst`, section 5). `.ci/run` prints the summed time of
+(`doc/design_review.rst`, section 5). The whole CI run of commit 18cf59d,
+which changed a comment only, gave the same figures in 2092 s with runs
+adding up to 204.9 CPU minutes. `.ci/run` prints the summed time of
 each configuration at the end of its log.
 
 ## Building and testing
