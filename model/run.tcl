@@ -225,6 +225,45 @@ proc model::ring_runs {fields levels stop name precharges sweep vdd} {
     return [list $seconds $results]
 }
 
+# One ngspice run that holds the bridge at each input in rising order, the
+# first for preset and every other for hold, and measures the spacings over
+# the last window of each hold, once the buffers, ladder and leg filter have
+# settled with the ring running. Returns {seconds results}, results a dict
+# of input to spacings.
+proc model::ring_steps {fields levels preset hold window vdd} {
+    set levels [lsort -real $levels]
+    set edge 1e-9
+    set points [list 0 [format %.6g [expr {[lindex $levels 0] * $vdd}]]]
+    set ends {}
+    set time $preset
+    foreach level $levels {
+        set value [format %.6g [expr {$level * $vdd}]]
+        if {[llength $ends]} {
+            lappend points [format %.6g [expr {$time - $hold + $edge}]] $value
+        }
+        lappend points [format %.6g $time] $value
+        lappend ends $time
+        set time [expr {$time + $hold}]
+    }
+    set stop [lindex $ends end]
+    set delay [expr {$preset - $window - 3e-9}]
+    set fields [dict merge $fields [dict create \
+        STEPS  [join $points " "] \
+        LOWEST [lindex $levels 0] \
+        WINDOW [format "pulse(0 1 %.6g 1n 1n %.6g %.6g)" $delay [expr {$window + 2e-9}] $hold] \
+        STOP   [format %.6g $stop]]]
+    set seconds [spice [deck ring_steps.sp ring_steps.sp $fields] ring_steps.txt]
+    set table [wave::read ring_steps.txt]
+    set results {}
+    foreach level $levels end $ends {
+        if {[catch {ring::spacings $table [expr {$end - $window}] $end} result]} {
+            error "ring_steps.txt, input $level VDD: $result"
+        }
+        dict set results $level $result
+    }
+    return [list $seconds $results]
+}
+
 proc model::jitter {fields} {
     set seconds [spice [deck stage_noise.sp stage_noise.sp $fields] {noise.txt crossing.txt}]
     set noise [ring::rms_noise [wave::read noise.txt frequency]]
@@ -298,6 +337,21 @@ proc model::transfer {midpoints} {
         lappend frequencies $frequency
     }
     return $frequencies
+}
+
+# Model against the core's settled transfer at nine inputs, 0.3 to 0.7 VDD,
+# each held 200 ns and measured over its last 100 ns as in the INL bench
+proc model::settled {fields vdd} {
+    set levels [lmap n {0 1 2 3 4 5 6 7 8} {format %.3f [expr {0.3 + 0.05 * $n}]}]
+    lassign [ring_steps $fields $levels 400e-9 200e-9 100e-9 $vdd] seconds results
+    set core [lmap level $levels {expr {1.0 / [dict get $results $level period]}}]
+    set model [transfer [lmap level $levels {expr {$level * $vdd}}]]
+    puts [format "%-9s %12s %12s" level settled_mhz model_mhz]
+    foreach level $levels value $core estimate $model {
+        puts [format "%-9s %12.4f %12.4f" $level [expr {$value / 1e6}] [expr {$estimate / 1e6}]]
+    }
+    figure settled_error_pct [transfer::error_pct $model $core $core]
+    figure settled_run_s $seconds
 }
 
 # ----------------------------------------------------------------------------
@@ -377,6 +431,7 @@ proc model::main {} {
 
     # transfer figures: agreement, then the model over seventeen steps
     figure transfer_error_pct [transfer::error_pct $modelChecks $coreChecks $coreAll]
+    settled $fields $vdd
     set steps {}
     for {set n 0} {$n <= 16} {incr n} {
         lappend steps [expr {(0.3 + 0.025 * $n) * $vdd}]

@@ -69,6 +69,72 @@ proc ring::measure {table skip periods} {
         vls      [wave::mean $times [wave::column $table vls] $from $to]]
 }
 
+# table holds time, vin, vls and p0 to p15. The rising edges of p0 within
+# the window from to to mark whole periods, at least two of them. Returns a
+# dict: period (s), periods (count), spacings (16 values, s, p(k) to p(k+1)
+# with p15 to p0 last), vin and vls (means over those periods, V).
+proc ring::spacings {table from to} {
+    if {![string is double -strict $from] || ![string is double -strict $to] || $to <= $from} {
+        error "the window must be two times in rising order, not $from and $to"
+    }
+    set times [wave::column $table time]
+    if {$to > [lindex $times end] * (1 + 1e-9)} {
+        error "the record ends at [lindex $times end] s, before the window ends at $to s"
+    }
+    set level [wave::midlevel [wave::column $table p0]]
+    for {set k 0} {$k < 16} {incr k} {
+        set edges($k) [wave::rising $times [wave::column $table p$k] $level]
+    }
+
+    set marks {}
+    foreach edge $edges(0) {
+        if {$edge >= $from && $edge <= $to} {
+            lappend marks $edge
+        }
+    }
+    if {[llength $marks] < 3} {
+        error "[llength $marks] rising edges of p0 from $from to $to s, 3 needed, so the window is too short or the ring is not running"
+    }
+    set periods [expr {[llength $marks] - 1}]
+
+    # Each phase must rise exactly once in every period, in index order,
+    # or the spacings would pair edges of different turns.
+    set sums [lrepeat 16 0.0]
+    foreach start [lrange $marks 0 end-1] stop [lrange $marks 1 end] {
+        set previous $start
+        for {set k 1} {$k <= 16} {incr k} {
+            if {$k == 16} {
+                set inside [list $stop]
+            } else {
+                set inside {}
+                foreach edge $edges($k) {
+                    if {$edge > $start && $edge <= $stop} {
+                        lappend inside $edge
+                    }
+                }
+            }
+            if {[llength $inside] != 1} {
+                error "p$k rises [llength $inside] times in the period from $start s"
+            }
+            set edge [lindex $inside 0]
+            if {$edge < $previous} {
+                error "p$k rises before p[expr {$k - 1}] in the period from $start s"
+            }
+            lset sums [expr {$k - 1}] [expr {[lindex $sums $k-1] + $edge - $previous}]
+            set previous $edge
+        }
+    }
+
+    set first [lindex $marks 0]
+    set last [lindex $marks end]
+    return [dict create \
+        period   [expr {($last - $first) / $periods}] \
+        periods  $periods \
+        spacings [lmap sum $sums {expr {$sum / $periods}}] \
+        vin      [wave::mean $times [wave::column $table vin] $first $last] \
+        vls      [wave::mean $times [wave::column $table vls] $first $last]]
+}
+
 # ----------------------------------------------------------------------------
 # Crossing slope
 # ----------------------------------------------------------------------------

@@ -145,6 +145,52 @@ test spacings-9 {a bad period count fails} -body {
 } -returnCodes error -match glob -result {skip must be*}
 
 # ----------------------------------------------------------------------------
+# Spacings over a window
+# ----------------------------------------------------------------------------
+
+# p0 rises at 2, 6, 10, 14 and 18 ns in the clean record
+test window-1 {known unequal spacings come back in order from the edges inside the window} -body {
+    set result [ring::spacings [wave::read [record clean.txt]] 5e-9 15e-9]
+    set bad {}
+    set k 0
+    foreach value [dict get $result spacings] expected [spacings] {
+        if {![near $value $expected 1e-15]} {
+            lappend bad "spacing $k: $value against $expected"
+        }
+        incr k
+    }
+    set bad
+} -result {}
+
+test window-2 {period, count of periods and the means of vin and vls} -body {
+    set result [ring::spacings [wave::read [record clean.txt]] 1e-9 19e-9]
+    list [near [dict get $result period] 4e-9 1e-15] [dict get $result periods] \
+        [near [dict get $result vin] 0.45 1e-9] [near [dict get $result vls] 0.69 1e-9]
+} -result {1 4 1 1}
+
+test window-3 {a window with a single period fails} -body {
+    ring::spacings [wave::read [record clean.txt]] 5e-9 11e-9
+} -returnCodes error -match glob -result {2 rising edges of p0*3 needed*}
+
+test window-4 {two phases swapped fail} -body {
+    ring::spacings [wave::read [record swapped.txt -swap {3 4}]] 5e-9 15e-9
+} -returnCodes error -match glob -result {*rises before*}
+
+test window-5 {a window past the end of the record fails} -body {
+    ring::spacings [wave::read [record clean.txt]] 5e-9 25e-9
+} -returnCodes error -match glob -result {the record ends at*}
+
+test window-6 {a window in falling order or not a time fails} -body {
+    list [catch {ring::spacings [wave::read [record clean.txt]] 15e-9 5e-9} one] \
+        [catch {ring::spacings [wave::read [record clean.txt]] 5e-9 x} two] \
+        [string match {the window must be*} $one] [string match {the window must be*} $two]
+} -result {1 1 1 1}
+
+test window-7 {a ring that starts after the window fails} -body {
+    ring::spacings [wave::read [record stopped.txt -start 30e-9 -end 40e-9]] 5e-9 25e-9
+} -returnCodes error -match glob -result {*ring is not running*}
+
+# ----------------------------------------------------------------------------
 # Crossing slope
 # ----------------------------------------------------------------------------
 
