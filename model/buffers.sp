@@ -1,4 +1,4 @@
-buffer offset and gain, and the operating points of the ring runs
+buffer offset and gain over the input range
 * ============================================================================
 * buffers.sp -- DC sweep of the bridge midpoint through the channel
 * ============================================================================

@@ -10,13 +10,11 @@ source [file join $root tools spectrum.tcl]
 namespace eval model {
     variable root $::root
 
-    # ring runs: periods left out after the first p0 edge, periods measured
-    variable skip    1
-    variable periods 2
-
-    # kick runs at the lowest input, five periods at the slowest corner
-    variable first_stop 40e-9
-    variable nodes {vleg ctl1 ctl2 ctl3 ctl4 ctl5 ctl6 ctl7 ctl8}
+    # stepped ring run: first input held for preset, every other for hold,
+    # spacings measured over the last window of each hold
+    variable preset 200e-9
+    variable hold   105e-9
+    variable window 25e-9
 
     # tone record at 200 kS/s: 1024 samples, bin 79 (15.43 kHz), -6 dBFS
     variable rate      200e3
@@ -105,21 +103,20 @@ proc model::figure {name value} {
 # Inputs
 # ----------------------------------------------------------------------------
 
-# Fit inputs: eight midpoints from 0.3 to 0.7 VDD in equal steps. Check
-# inputs: the middle of each step, and a quarter step in from both ends,
-# where a bow is steepest. All lie on the DC sweep's grid of 0.4/28 VDD.
+# The INL bench's seventeen inputs, 0.3 to 0.7 VDD in steps of 0.025 VDD.
+# Fit inputs: the eight between its nine even steps. Check inputs: those
+# nine, both ends among them.
 proc model::inputs {} {
     set fit {}
     set check {}
-    set step [expr {0.4 / 7}]
-    for {set i 0} {$i < 8} {incr i} {
-        lappend fit [format %.6f [expr {0.3 + $i * $step}]]
+    for {set n 0} {$n <= 16} {incr n} {
+        set level [format %.3f [expr {0.3 + 0.025 * $n}]]
+        if {$n % 2} {
+            lappend fit $level
+        } else {
+            lappend check $level
+        }
     }
-    for {set i 0} {$i < 7} {incr i} {
-        lappend check [format %.6f [expr {0.3 + ($i + 0.5) * $step}]]
-    }
-    set check [lsort -real [concat $check [format %.6f [expr {0.3 + 0.25 * $step}]] \
-        [format %.6f [expr {0.7 - 0.25 * $step}]]]]
     return [list $fit $check]
 }
 
@@ -149,8 +146,8 @@ proc model::channel {path} {
     write $path "* channel level of cells/channel.spice\n$body\n"
 }
 
-# DC sweep over every input of the ring runs (steps of 0.4/28 VDD), for the
-# buffers' lines and the operating points that the ring runs start from
+# DC sweep over the input range (steps of 0.4/28 VDD), for the buffers'
+# lines
 proc model::buffers {fields vdd} {
     set fields [dict merge $fields [dict create \
         FROM [format %.9g [expr {0.3 * $vdd}]] \
@@ -172,57 +169,6 @@ proc model::buffers {fields vdd} {
         input_gain [dict get $input slope] input_offset [dict get $input intercept] \
         input_worst [dict get $input worst] \
         level_slope [dict get $level slope] level_offset [dict get $level intercept]]
-}
-
-# Node voltage of the DC sweep at a bridge midpoint of the sweep
-proc model::operating {sweep node bridge} {
-    set index 0
-    foreach value [wave::column $sweep bridge] {
-        if {abs($value - $bridge) < 1e-5} {
-            return [lindex [wave::column $sweep $node] $index]
-        }
-        incr index
-    }
-    error "the DC sweep has no point at $bridge V"
-}
-
-# One ngspice run over a list of inputs, each from its operating point with
-# its control nodes raised by their kicks (a dict of node to volts)
-proc model::ring_runs {fields levels stop name precharges sweep vdd} {
-    variable skip
-    variable periods
-    set stop [format %.4g $stop]
-    set block {}
-    foreach level $levels {
-        lappend block "* input $level VDD" "alterparam level = $level"
-        dict for {node kick} $precharges {
-            set start [expr {[operating $sweep $node [expr {$level * $vdd}]] + $kick}]
-            lappend block "alterparam ic_$node = [format %.6f $start]"
-        }
-        lappend block reset "tran 10p $stop 0 10p" \
-            "let vin = v(xdut.vin)" "let vls = v(xdut.vls)" "let vleg = v(xdut.xcore.vleg)"
-        for {set k 1} {$k <= 8} {incr k} {
-            lappend block "let ctl$k = v(xdut.xcore.ctl$k)"
-        }
-        lappend block "wrdata ring_$level.txt vin vls vleg ctl1 ctl2 ctl3 ctl4 ctl5 ctl6 ctl7 ctl8 p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15" \
-            "rusage time" ""
-    }
-    set fields [dict merge $fields [dict create RUNS [join $block \n]]]
-    set outputs [lmap level $levels {format ring_%s.txt $level}]
-    set seconds [spice [deck ring_in_place.sp $name $fields] $outputs]
-    set results {}
-    foreach level $levels output $outputs {
-        set table [wave::read $output]
-        if {[lindex [dict get $table time] end] < $stop * (1 - 1e-6)} {
-            error "$output ends at [lindex [dict get $table time] end] s, before $stop s"
-        }
-        if {[catch {ring::measure $table $skip $periods} result]} {
-            error "$output: $result"
-        }
-        dict set result table $table
-        dict set results $level $result
-    }
-    return [list $seconds $results]
 }
 
 # One ngspice run that holds the bridge at each input in rising order, the
@@ -339,33 +285,17 @@ proc model::transfer {midpoints} {
     return $frequencies
 }
 
-# Model against the core's settled transfer at nine inputs, 0.3 to 0.7 VDD,
-# each held 200 ns and measured over its last 100 ns as in the INL bench
-proc model::settled {fields vdd} {
-    set levels [lmap n {0 1 2 3 4 5 6 7 8} {format %.3f [expr {0.3 + 0.05 * $n}]}]
-    lassign [ring_steps $fields $levels 400e-9 200e-9 100e-9 $vdd] seconds results
-    set core [lmap level $levels {expr {1.0 / [dict get $results $level period]}}]
-    set model [transfer [lmap level $levels {expr {$level * $vdd}}]]
-    puts [format "%-9s %12s %12s" level settled_mhz model_mhz]
-    foreach level $levels value $core estimate $model {
-        puts [format "%-9s %12.4f %12.4f" $level [expr {$value / 1e6}] [expr {$estimate / 1e6}]]
-    }
-    figure settled_error_pct [transfer::error_pct $model $core $core]
-    figure settled_run_s $seconds
-}
-
 # ----------------------------------------------------------------------------
 # Corner
 # ----------------------------------------------------------------------------
 
 proc model::main {} {
     variable root
-    variable first_stop
-    variable skip
-    variable periods
+    variable preset
+    variable hold
+    variable window
     variable rate
     variable samples
-    variable nodes
     variable tone_bin
     variable amplitude
     variable band
@@ -386,27 +316,9 @@ proc model::main {} {
     # buffers
     set buffers [buffers $fields $vdd]
 
-    # ring in place. Two runs at the lowest input find the kicks: one from
-    # the operating point, one started above it by the first estimate. The
-    # second run's period sets the stop time of every input.
+    # ring in place, settled at every input
     set all [lsort -real [concat $fit $check]]
-    set lowest [lindex $all 0]
-    set zero [dict create {*}[concat {*}[lmap node $nodes {list $node 0}]]]
-    set sweep [dict get $buffers table]
-    lassign [ring_runs $fields [list $lowest] $first_stop ring_kick.sp $zero $sweep $vdd] kickSeconds results
-    set first [ring::kicks [dict get $results $lowest table] $nodes 1 3]
-    file rename -force ring_$lowest.txt ring_kick.txt
-    lassign [ring_runs $fields [list $lowest] $first_stop ring_refine.sp \
-        [dict map {node value} $first {lindex $value 0}] $sweep $vdd] refineSeconds results
-    set precharges [dict map {node value} [ring::refine [dict get $results $lowest table] $first $skip $periods] {
-        lindex $value 0
-    }]
-    file rename -force ring_$lowest.txt ring_refine.txt
-    set slowest [dict get $results $lowest]
-    set stop [expr {[dict get $slowest start] + ($skip + $periods + 0.7) * [dict get $slowest period] + 0.5e-9}]
-    lassign [ring_runs $fields $all $stop ring_in_place.sp $precharges $sweep $vdd] ringSeconds results
-    puts [format "ring runs stop at %.1f ns; kicks in mV: %s" [expr {$stop * 1e9}] \
-        [join [lmap {node kick} $precharges {format "%s %.2f" $node [expr {$kick * 1e3}]}] ", "]]
+    lassign [ring_steps $fields $all $preset $hold $window $vdd] ringSeconds results
 
     # stage jitter
     set jitter [jitter $fields]
@@ -431,7 +343,6 @@ proc model::main {} {
 
     # transfer figures: agreement, then the model over seventeen steps
     figure transfer_error_pct [transfer::error_pct $modelChecks $coreChecks $coreAll]
-    settled $fields $vdd
     set steps {}
     for {set n 0} {$n <= 16} {incr n} {
         lappend steps [expr {(0.3 + 0.025 * $n) * $vdd}]
@@ -466,7 +377,7 @@ proc model::main {} {
 
     # run times
     figure buffers_run_s [dict get $buffers seconds]
-    figure ring_run_s [expr {$kickSeconds + $refineSeconds + $ringSeconds}]
+    figure ring_run_s $ringSeconds
     figure noise_run_s [dict get $jitter seconds]
     figure tone_run_s $toneSeconds
 }

@@ -88,63 +88,6 @@ proc near {a b tolerance} {
 }
 
 # ----------------------------------------------------------------------------
-# Spacings
-# ----------------------------------------------------------------------------
-
-test spacings-1 {known unequal spacings come back in order} -body {
-    set result [ring::measure [wave::read [record clean.txt]] 1 2]
-    set bad {}
-    set k 0
-    foreach value [dict get $result spacings] expected [spacings] {
-        if {![near $value $expected 1e-15]} {
-            lappend bad "spacing $k: $value against $expected"
-        }
-        incr k
-    }
-    set bad
-} -result {}
-
-test spacings-2 {period, start and the means of vin and vls} -body {
-    set result [ring::measure [wave::read [record clean.txt]] 1 2]
-    list [near [dict get $result period] 4e-9 1e-15] [near [dict get $result start] 2e-9 1e-15] \
-        [near [dict get $result vin] 0.45 1e-9] [near [dict get $result vls] 0.69 1e-9]
-} -result {1 1 1 1}
-
-test spacings-3 {the spacings sum to the period} -body {
-    set result [ring::measure [wave::read [record long.txt -end 26e-9]] 2 3]
-    near [tcl::mathop::+ {*}[dict get $result spacings]] [dict get $result period] 1e-15
-} -result 1
-
-test spacings-4 {a record too short for the periods fails} -body {
-    ring::measure [wave::read [record short.txt -end 12e-9]] 1 2
-} -returnCodes error -match glob -result {*rising edges of p0, 4 needed*}
-
-test spacings-5 {two phases swapped fail} -body {
-    ring::measure [wave::read [record swapped.txt -swap {3 4}]] 1 2
-} -returnCodes error -match glob -result {*rises before*}
-
-test spacings-6 {a missing phase column fails} -body {
-    set columns [list time vin vls p0 p1 p2 p3 p4 p5 p6 px p8 p9 p10 p11 p12 p13 p14 p15]
-    ring::measure [wave::read [record missing.txt -columns $columns]] 1 2
-} -returnCodes error -match glob -result {no column p7*}
-
-test spacings-7 {a ring that is not running fails} -body {
-    ring::measure [wave::read [record stopped.txt -start 30e-9]] 1 2
-} -returnCodes error -match glob -result {*ring is not running*}
-
-test spacings-8 {a garbled record fails} -body {
-    set path [file join $scratch garbled.txt]
-    set channel [open $path w]
-    puts $channel "time vin vls p0\n0 0.4 0.6 0.0\n1e-12 0.4 0.6 x\n"
-    close $channel
-    ring::measure [wave::read $path] 1 2
-} -returnCodes error -match glob -result {*is not a number}
-
-test spacings-9 {a bad period count fails} -body {
-    ring::measure [wave::read [record clean.txt]] 1 0
-} -returnCodes error -match glob -result {skip must be*}
-
-# ----------------------------------------------------------------------------
 # Spacings over a window
 # ----------------------------------------------------------------------------
 
@@ -185,6 +128,19 @@ test window-6 {a window in falling order or not a time fails} -body {
         [catch {ring::spacings [wave::read [record clean.txt]] 5e-9 x} two] \
         [string match {the window must be*} $one] [string match {the window must be*} $two]
 } -result {1 1 1 1}
+
+test window-8 {a missing phase column fails} -body {
+    set columns [list time vin vls p0 p1 p2 p3 p4 p5 p6 px p8 p9 p10 p11 p12 p13 p14 p15]
+    ring::spacings [wave::read [record missing.txt -columns $columns]] 5e-9 15e-9
+} -returnCodes error -match glob -result {no column p7*}
+
+test window-9 {a garbled record fails} -body {
+    set path [file join $scratch garbled.txt]
+    set channel [open $path w]
+    puts $channel "time vin vls p0\n0 0.4 0.6 0.0\n1e-12 0.4 0.6 x\n"
+    close $channel
+    ring::spacings [wave::read $path] 0 1e-12
+} -returnCodes error -match glob -result {*is not a number}
 
 test window-7 {a ring that starts after the window fails} -body {
     ring::spacings [wave::read [record stopped.txt -start 30e-9 -end 40e-9]] 5e-9 25e-9
@@ -266,74 +222,5 @@ test noise-3 {a zero density fails} -body {
 test noise-4 {a table with another scale fails} -body {
     ring::rms_noise [wave::read [record clean.txt] frequency]
 } -returnCodes error -match glob -result {*starting with frequency}
-
-# ----------------------------------------------------------------------------
-# Start-up kicks
-# ----------------------------------------------------------------------------
-
-# The clean record with two control nodes: node a rests at 0.70 V and dips
-# by 20 mV at the first p0 edge (2 ns), returning with 20 ns; node b rests
-# at 0.60 V, dips by 10 mV and returns with 10 ns. A precharge raises a node
-# at time zero and decays with the node's own time constant, as a run with
-# .ic would start.
-proc kicked {name {precharges {a 0 b 0}}} {
-    global scratch
-    set source [wave::read [record clean.txt]]
-    set path [file join $scratch $name]
-    set channel [open $path w]
-    puts $channel "[dict keys $source] a b"
-    set index 0
-    foreach time [dict get $source time] {
-        set row {}
-        foreach column [dict keys $source] {
-            lappend row [lindex [dict get $source $column] $index]
-        }
-        set a [expr {0.70 + [dict get $precharges a] * exp(-$time / 20e-9)}]
-        set b [expr {0.60 + [dict get $precharges b] * exp(-$time / 10e-9)}]
-        if {$time >= 2e-9} {
-            set a [expr {$a - 0.020 * exp(-($time - 2e-9) / 20e-9)}]
-            set b [expr {$b - 0.010 * exp(-($time - 2e-9) / 10e-9)}]
-        }
-        puts $channel [join [concat $row $a $b]]
-        incr index
-    }
-    close $channel
-    return $path
-}
-
-test kick-1 {kicks grown back to time zero, and the time constants} -body {
-    set found [ring::kicks [wave::read [kicked kicked.txt]] {a b} 1 3]
-    lassign [dict get $found a] a tauA
-    lassign [dict get $found b] b tauB
-    list [near $a [expr {0.020 * exp(0.1)}] 2e-4] [near $tauA 20e-9 0.5e-9] \
-        [near $b [expr {0.010 * exp(0.2)}] 2e-4] [near $tauB 10e-9 0.5e-9]
-} -result {1 1 1 1}
-
-test kick-2 {a node with no kick gets none} -body {
-    set found [ring::kicks [wave::read [record clean.txt]] {vin vls} 1 3]
-    list [near [lindex [dict get $found vin] 0] 0 1e-12] [near [lindex [dict get $found vls] 0] 0 1e-12]
-} -result {1 1}
-
-test kick-3 {a short precharge is raised to the one that cancels the kick} -body {
-    set given {a {0.015 20e-9} b {0.008 10e-9}}
-    set found [ring::refine [wave::read [kicked raised.txt {a 0.015 b 0.008}]] $given 1 2]
-    list [near [lindex [dict get $found a] 0] [expr {0.020 * exp(0.1)}] 1e-4] \
-        [near [lindex [dict get $found b] 0] [expr {0.010 * exp(0.2)}] 2e-4]
-} -result {1 1}
-
-test kick-3b {a precharge that cancels the kick is kept} -body {
-    set right [list a [list [expr {0.020 * exp(0.1)}] 20e-9] b [list [expr {0.010 * exp(0.2)}] 10e-9]]
-    set found [ring::refine [wave::read [kicked exact.txt [list a [lindex [dict get $right a] 0] b [lindex [dict get $right b] 0]]]] $right 1 2]
-    list [near [lindex [dict get $found a] 0] [expr {0.020 * exp(0.1)}] 1e-6] \
-        [near [lindex [dict get $found b] 0] [expr {0.010 * exp(0.2)}] 1e-6]
-} -result {1 1}
-
-test kick-4 {a run too short for the kick fit fails} -body {
-    ring::kicks [wave::read [kicked kicked.txt]] {a b} 1 10
-} -returnCodes error -match glob -result {*needed for the kick}
-
-test kick-5 {a missing node fails} -body {
-    ring::kicks [wave::read [kicked kicked.txt]] {a ctl5} 1 3
-} -returnCodes error -match glob -result {no column ctl5*}
 
 cleanupTests
