@@ -93,11 +93,14 @@ logic-test: all
 	cat $(TESTS)/bench.log
 	grep -qx 'failures = 0' $(TESTS)/bench.log && grep -qx 'unknown_outputs = 0' $(TESTS)/bench.log
 
-# The channel's configuration starts first. Its planted faults run last with
-# two cores each and leave the others idle, so the smaller configurations
-# wait until they start (or until the channel ends). Each configuration
-# prints to its own file, and the files are printed in order at the end.
+# The channel's configuration starts first. Its planted fault reruns the
+# model on four cores and leaves the others idle, so the other
+# configurations wait until it starts (or until the channel ends). The INL
+# runs at the typical crossings start first among them, beside the rest in
+# turn. Each configuration prints to its own file, and the files are printed
+# in order at the end.
 MAIN_CONFIG := signoff/orgringbridge.toml
+LONG_CONFIG := signoff/typical_crossings.toml
 SIGNOFF_OUT := $(BUILD)/signoff-out
 
 signoff: all
@@ -112,7 +115,8 @@ signoff: all
 	faults=$(BUILD)/signoff/$$(basename $(MAIN_CONFIG) .toml)/faults; \
 	rm -rf $$faults; run $(MAIN_CONFIG) & main=$$!; \
 	while kill -0 $$main 2>/dev/null && [ ! -d $$faults ]; do sleep 5; done; \
-	for config in $(filter-out $(MAIN_CONFIG),$(CONFIGS)); do run $$config; done; \
+	run $(LONG_CONFIG) & \
+	for config in $(filter-out $(MAIN_CONFIG) $(LONG_CONFIG),$(CONFIGS)); do run $$config; done; \
 	wait
 	@failed=0; \
 	for config in $(CONFIGS); do \

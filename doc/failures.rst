@@ -180,6 +180,18 @@ its cause and its fix.
      - A ``tran`` inside ``.control`` made ngspice evaluate the ``.meas``
        cards twice
      - The power deck runs a plain ``.tran`` card
+   * - The model lay 1.35 to 3.22% of span off the extracted core's settled
+       transfer at nine inputs, with a gain 1.2 to 4.4% steeper, while its
+       agreement row read at most 0.023%
+     - Its ring runs measured two periods after a start with every ladder
+       node and the leg filter raised by a kick found at the lowest input,
+       which is not the frequency that the running ring settles to, and the
+       agreement row compared the model with those same runs
+     - One stepped run over the INL bench's seventeen inputs, 105 ns a step
+       after a 200 ns start, with the spacings over the last 25 ns of each,
+       knots at the odd steps and agreement at the even ones. The steps
+       settle within 0.14% of span by 80 ns at every corner, and at tt the
+       model lies within 0.24% of span of the INL bench
    * - Window study sweeps at a 40 ps step were 1.4% off in frequency
      - The step was fixed while the ring period changed by ten times
      - The step follows the measured period
