@@ -4,12 +4,13 @@
 
 * Every resistor is the same 20 kOhm rppd unit, so the weights depend only on
 * matching. A 2R is two units in series. The input enters ctl8 through one
-* series unit. The shunt at ctl7 is two units in parallel with three in
-* series (3R/7), so ctl8 carries 0.447 of vin - vls and ctl7 0.117, and below
+* series unit. The shunt at ctl7 is one unit in parallel with a branch of
+* two (2R/3), so ctl8 carries 0.462 of vin - vls and ctl7 0.154, and below
 * ctl7 every node looks back into the ladder as one unit and halves the
-* weight, from 0.058 at ctl6. The ring's delay law bows the transfer upward
-* at both ends at tt and downward at ss, -40 C, and these weights balance
-* the two bows over the corners and crossings (window study, section 13).
+* weight, from 0.077 at ctl6. The ring's delay law bows the transfer upward
+* at both ends at 27 C and bends its top down at -40 C, 1.32 V, and these
+* weights balance the two with the stage's widths over the corners and
+* crossings (design failures, section 1).
 * The shunts return straight to vls, because a resistor in series with vls
 * would carry the ladder current and put a common weight on every stage.
 
@@ -25,14 +26,12 @@ XRc3 ctl4 ctl3 vss rppd w=1u l=77u b=0
 XRc2 ctl3 ctl2 vss rppd w=1u l=77u b=0
 XRc1 ctl2 ctl1 vss rppd w=1u l=77u b=0
 
-* shunt 2R at each node, 3R/7 at ctl7
+* shunt 2R at each node, 2R/3 at ctl7
 XRs8a ctl8 s8  vss rppd w=1u l=77u b=0
 XRs8b s8   vls vss rppd w=1u l=77u b=0
-XRs7a ctl7 vls vss rppd w=1u l=77u b=0     $ 3R/7 with XRs7b and the 3R branch, weight of stages 1 to 7
-XRs7b ctl7 vls vss rppd w=1u l=77u b=0
+XRs7a ctl7 vls vss rppd w=1u l=77u b=0     $ 2R/3 with the 2R branch, weight of stages 1 to 7
 XRs7c ctl7 s7  vss rppd w=1u l=77u b=0
-XRs7d s7   t7  vss rppd w=1u l=77u b=0
-XRs7e t7   vls vss rppd w=1u l=77u b=0
+XRs7d s7   vls vss rppd w=1u l=77u b=0
 XRs6a ctl6 s6  vss rppd w=1u l=77u b=0
 XRs6b s6   vls vss rppd w=1u l=77u b=0
 XRs5a ctl5 s5  vss rppd w=1u l=77u b=0

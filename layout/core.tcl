@@ -10,11 +10,11 @@
 # width and length in um. The p half of the delay cell mirrors the n half.
 #          kind   w      l      fingers
 set mos {
-    Mpn    pmos   3.74   0.13   2
+    Mpn    pmos   4.68   0.13   2
     Mcn    pmos   1.19   0.13   1
     Mnn    nmos   5.61   0.13   2
-    Msn    nmos   3.4    2.0    1
-    Mln    nmos   1.7    2.0    1
+    Msn    nmos   3.23   2.0    1
+    Mln    nmos   1.62   2.0    1
     Mp1    pmos   0.3    0.13   1
     Mn1    nmos   0.15   0.13   1
     Mp2    pmos   1.2    0.13   1
@@ -38,9 +38,11 @@ set cap_rows {
 # Unit row from left to right, with the nets at the top and bottom ends. The
 # two units of each shunt lie mirrored about the middle of the row, so both
 # share one centroid, and the series units and the leg filter's unit fill the
-# middle. The shunt at ctl7 is two units in parallel with a branch of three
-# in series, which lies around the leg filter's unit in the middle, so its
-# centroid lies a tenth of a pitch off. The dummies end on vls at both ends.
+# middle. The shunt at ctl7 is one unit in parallel with a branch of two in
+# series: the branch's units lie mirrored like the other shunts, and the
+# single unit sits beside the leg filter's unit in the middle. Dummies fill
+# the two places that the earlier shunt of five units held, so every unit
+# keeps its place, and the dummies end on vls at both ends.
 #          top    bottom
 set row {
     dummy  vls    vls
@@ -51,22 +53,22 @@ set row {
     Rs4a   s4     ctl4
     Rs5a   ctl5   s5
     Rs6a   s6     ctl6
-    Rs7a   ctl7   vls
+    Rs7c   s7     ctl7
     Rs8a   s8     ctl8
     Rc8    vin    ctl8
     Rc7    ctl7   ctl8
     Rc6    ctl7   ctl6
     Rc5    ctl5   ctl6
-    Rs7c   s7     ctl7
-    Rs7d   s7     t7
+    dummy  vls    vls
+    Rs7a   ctl7   vls
     Rg     vls    vleg
-    Rs7e   vls    t7
+    dummy  vls    vls
     Rc4    ctl5   ctl4
     Rc3    ctl3   ctl4
     Rc2    ctl3   ctl2
     Rc1    ctl1   ctl2
     Rs8b   s8     vls
-    Rs7b   vls    ctl7
+    Rs7d   s7     vls
     Rs6b   s6     vls
     Rs5b   vls    s5
     Rs4b   s4     vls
@@ -79,7 +81,7 @@ set row {
 
 # Tracks above the row (outwards) and below it, down to the ring
 set top_tracks    {s8 s7 s6 s4 s2 ctl1 ctl3 ctl5 ctl7 vls vin}
-set bottom_tracks {t1 t7 s1 s3 s5 vls ctl8 ctl7 ctl6 ctl5 ctl4 ctl3 ctl2 ctl1 vleg vss}
+set bottom_tracks {t1 s1 s3 s5 vls ctl8 ctl7 ctl6 ctl5 ctl4 ctl3 ctl2 ctl1 vleg vss}
 
 # Ring order along the row, folded so that every stage drives a stage at
 # most two places away, and the lanes of each stage's outputs a and b. The

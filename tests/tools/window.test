@@ -255,9 +255,9 @@ test ladder-odd {a weight that units cannot make is refused} -body {
     ladderVariant $ladder 0.4
 } -returnCodes error -result {top weight 0.4 is not 1/(1+n)}
 
-test leg-width {a leg of one half of the 3.4 um main device is 1.7 um wide} -body {
+test leg-width {a leg of one half of the 3.23 um main device is 1.62 um wide} -body {
     regexp -all -inline -line {^XMl[np].*pd=\S+} [legVariant $cell 0.5]
-} -match glob -result {{XMln *w=1.7u *l=2u*as=0.578p ad=0.578p*ps=4.08u pd=4.08u} {XMlp *w=1.7u *l=2u*as=0.578p ad=0.578p*ps=4.08u pd=4.08u}}
+} -match glob -result {{XMln *w=1.62u *l=2u*as=0.5508p ad=0.5508p*ps=3.92u pd=3.92u} {XMlp *w=1.62u *l=2u*as=0.5508p ad=0.5508p*ps=3.92u pd=3.92u}}
 
 test leg-missing {a cell without its legs is refused} -body {
     legVariant [regsub -all -line {^XMl[np].*$} $cell {}] 0.5
