@@ -93,14 +93,18 @@ logic-test: all
 	cat $(TESTS)/bench.log
 	grep -qx 'failures = 0' $(TESTS)/bench.log && grep -qx 'unknown_outputs = 0' $(TESTS)/bench.log
 
-# The channel's configuration starts first. Its planted fault reruns the
-# model on four cores and leaves the others idle, so the other
-# configurations wait until it starts (or until the channel ends). The INL
-# runs at the typical crossings start first among them, beside the rest in
-# turn. Each configuration prints to its own file, and the files are printed
-# in order at the end.
+# The channel's configuration starts first, on every core. Once it has
+# started the runs of its last bench (or its planted fault), its runs only
+# end and free cores, so the INL runs at the typical crossings start then.
+# Its planted fault reruns the model on four cores, and the other
+# configurations start in turn when it begins (or when the channel ends).
+# Each configuration prints to its own file, and the files are printed in
+# order at the end.
 MAIN_CONFIG := signoff/orgringbridge.toml
 LONG_CONFIG := signoff/typical_crossings.toml
+MAIN_OUT    := $(BUILD)/signoff/$(basename $(notdir $(MAIN_CONFIG)))
+# the bench of the channel's last row, whose runs start last
+MAIN_LAST   := flow
 SIGNOFF_OUT := $(BUILD)/signoff-out
 
 signoff: all
@@ -112,10 +116,11 @@ signoff: all
 	    signoff run $$1 > $(SIGNOFF_OUT)/$$name.log 2>&1 || status=$$?; \
 	    echo $$status > $(SIGNOFF_OUT)/$$name.status; \
 	}; \
-	faults=$(BUILD)/signoff/$$(basename $(MAIN_CONFIG) .toml)/faults; \
-	rm -rf $$faults; run $(MAIN_CONFIG) & main=$$!; \
-	while kill -0 $$main 2>/dev/null && [ ! -d $$faults ]; do sleep 5; done; \
+	rm -rf $(MAIN_OUT); run $(MAIN_CONFIG) & main=$$!; \
+	while kill -0 $$main 2>/dev/null && [ ! -d $(MAIN_OUT)/spec/$(MAIN_LAST) ] \
+	    && [ ! -d $(MAIN_OUT)/faults ]; do sleep 5; done; \
 	run $(LONG_CONFIG) & \
+	while kill -0 $$main 2>/dev/null && [ ! -d $(MAIN_OUT)/faults ]; do sleep 5; done; \
 	for config in $(filter-out $(MAIN_CONFIG) $(LONG_CONFIG),$(CONFIGS)); do run $$config; done; \
 	wait
 	@failed=0; \

@@ -13,7 +13,7 @@
 * The rise is unstarved, and the wider its PMOS, the smaller the upward bow
 * that the starved fall's current law gives the transfer at 27 C. The widths
 * set these two against each other and against the ladder's weights
-* (design failures, section 1).
+* (design failures, section 5).
 
 .subckt delay_cell inp inn outp outn ctl vls vdd vss
 

@@ -10,7 +10,7 @@
 * weight, from 0.077 at ctl6. The ring's delay law bows the transfer upward
 * at both ends at 27 C and bends its top down at -40 C, 1.32 V, and these
 * weights balance the two with the stage's widths over the corners and
-* crossings (design failures, section 1).
+* crossings (design failures, section 5).
 * The shunts return straight to vls, because a resistor in series with vls
 * would carry the ladder current and put a common weight on every stage.
 

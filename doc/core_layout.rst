@@ -38,20 +38,20 @@ Ring                     105.7 by 18.3, eight      bottom, in a p-tap ring
 2. Ladder
 =========
 
-The 29 units of the ladder and the one unit of the leg filter are rppd of
+The 27 units of the ladder and the one unit of the leg filter are rppd of
 1 um by 77 um, bar contacts off, in one row at the pitch of the kit's arrays
-(1.48 um), with a dummy at each end. The two units of every shunt lie
-mirrored about the middle of the row, so that each shunt has its centroid
-there. The shunt at ctl7 joins two single units and a branch of three in
-series in parallel (3R/7): the single units are mirrored like the others,
-and the branch stands around the leg filter's unit in the middle, two
-units left of it and one right, so this shunt's centroid lies a tenth of a
-pitch off. The eight series units, the branch and the leg filter's unit
-fill the middle, with four series units on each side. A linear gradient
-along the row then leaves every shunt but ctl7's at exactly its nominal
-value, and the series units, all within six pitches of the middle, see
-little of it. Both dummies
-end on vls at both ends.
+(1.48 um), with four dummies. The two units of every shunt lie mirrored
+about the middle of the row, so that each shunt has its centroid there. The
+shunt at ctl7 joins a single unit and a branch of two in series in
+parallel (2R/3): the branch's units are mirrored like the other shunts, and
+the single unit stands beside the leg filter's unit in the middle. The
+eight series units, the single unit and the leg filter's unit fill the
+middle, with four series units on each side, and a dummy on each side of
+the two middle units holds the place of the earlier shunt's units. A linear
+gradient along the row then leaves every shunt but ctl7's at exactly its
+nominal value, ctl7's single unit lies half a pitch off the middle, and the
+series units, all within six pitches of the middle, see little of it. The
+dummies end on vls at both ends.
 
 Each unit ends on one net at each end, and every net runs on a Metal3 track
 above or below the row, which each unit reaches with a Metal2 stub. The

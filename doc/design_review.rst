@@ -13,10 +13,11 @@ The plan of the channel was read against the specification before any design
 work, by readers who had no part in it. Each fault below was shown with a
 worked case. A second reading of the plan added cases R2.1 to R2.5. The first
 cut of the whole channel was then read as a design review (RV1 to RV6), and
-the plan as changed after it was read again (AR1 to AR5). Sections 6 to 8
+the plan as changed after it was read again (AR1 to AR5). Sections 6 to 9
 hold the later readings: of the extracted core and the model (RV7 to RV11),
-of the plan for the balance of the bows (BR1 to BR5) and of the landed
-balance (RV12 to RV15). Each table gives the failing case, its severity,
+of the plan for the balance of the bows (BR1 to BR5), of the landed
+balance (RV12 to RV15), and of the model's fit and the typical crossings
+(RV16, RV17). Each table gives the failing case, its severity,
 the fix taken and the test or run that covers it, and says whether that
 test exists in the project yet.
 
@@ -638,7 +639,7 @@ table.
        phase-margin row's margin at ff, 125 C, 1.08 V had not been rerun
        with the final shunts.
      - Minor
-     - ``loop`` rerun at the crossings with the final 3R/7 ladder
+     - ``loop`` rerun at the crossings with the 3R/7 ladder
      - ``doc/crossings.rst``: 68.2 degrees at ff, 125 C, 1.08 V, level buffer at 0.3 VDD
 
 8. Review of the landed balance
@@ -686,3 +687,29 @@ channel runs. Its findings are listed in the following table.
      - Records written from the final CI run
      - ``signoff/pending``, README and ``doc/window_study.rst`` from the
        whole CI run of commit 1593b62
+
+9. Review of the model and the typical crossings
+================================================
+
+Two later findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV16
+     - The model, fitted to two periods after a kicked start, lay 1.4 to
+       4.0% of span off the settled core.
+     - Row judged on unsettled runs
+     - Fit and agreement on one stepped, settled run
+     - ``model_agreement`` in CI
+   * - RV17
+     - INL 1.22% with typical devices at -40 C, 1.32 V, where no bench ran.
+     - Main row missed
+     - Wider inverter PMOS, narrower tails, 2R/3 at ctl7
+     - ``signoff/typical_crossings.toml`` in CI

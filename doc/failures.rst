@@ -93,6 +93,16 @@ its cause and its fix.
      - 3R/7 at ctl7 (two units and a branch of three in parallel), which
        balances tt against that crossing: 0.85% there and 0.868% at tt in
        CI (window study, section 13)
+   * - With 3R/7 at ctl7 the INL bench read 1.2236% with typical devices
+       at -40 C, 1.32 V and 3.6 V, where no bench had run, falling over the
+       last three steps of the range
+     - There the ring runs fastest, the tail comes nearest the current
+       that the inverters carry, and the fixed delay bends the top down. A
+       heavier ctl7 shunt lessens the bend but deepens the upward bow at
+       27 C
+     - Inverter PMOS 4.68 um, main starving devices 3.23 um with legs of
+       1.62 um, and 2R/3 at ctl7: 0.520% there and 0.483% at tt on the INL
+       bench (section 5)
 
 2. Logic
 ========
@@ -397,3 +407,49 @@ its cause and its fix.
      - The right side of the ladder's ring moves right until the tie is
        clear of every slice riser. The drawn ladders before then are
        unchanged
+
+5. INL with typical devices at -40 C and 1.32 V
+===============================================
+
+The INL bench (``benches/inl.sp``, 17 steps of 200 ns) was run on the
+extracted core of each candidate, one run at a time beside up to nine
+others, with ``signoff sim CONFIG inl --corner C --samples 0`` on a copy of
+commit 0c61174 whose delay cell, ladder and layout script carried the
+candidate. The following table gives the INL in % of span at tt and at
+typical devices, -40 C, 1.32 V, 3.6 V (``tt_cold_hv``). A width is given as
+a ratio to the earlier cell: inverter PMOS 3.74 um, inverter NMOS 5.61 um,
+main starving devices 3.4 um with legs of 1.7 um.
+
+=======  ============================  ======  ========  ==========  ==============
+Attempt  Candidate                     Shunt   tt        tt_cold_hv  Ring at tt
+                                               (%)       (%)         (MHz)
+=======  ============================  ======  ========  ==========  ==============
+         earlier cell                  3R/7    0.868     1.224       248-294
+1        PMOS x1.5                     3R/7    0.341     1.193       246-291
+1        inverter NMOS x1.5            3R/7    0.646     1.402       196-228
+1        PMOS and NMOS x1.5            3R/7    0.796     1.573       199-231
+1        starving devices x0.8         3R/7    1.213     0.955       187-214
+2        PMOS x1.5                     R/2     0.448     1.117       245-291
+2        PMOS x1.5                     2R/3    0.668     1.026       243-293
+2        PMOS x1.25                    2R/3    0.908     0.966       245-296
+2        PMOS x1.85                    R       0.620     none        235-288
+3        PMOS x1.5, starving x0.9      2R/3    0.242     0.606       210-249
+3        PMOS x1.25, starving x0.95    2R/3    0.483     0.520       228-272
+=======  ============================  ======  ========  ==========  ==============
+
+One size at a time, a wider PMOS lowers the upward bow at 27 C and leaves
+the bend at the cold top, a wider inverter NMOS worsens the bend, and
+narrower starving devices lessen it at a cost in frequency. A heavier ctl7
+shunt takes about 0.17% off the cold figure for 0.33% onto tt. The run of
+the PMOS x1.85 candidate at tt_cold_hv did not end within the bench's 17
+minutes, so it gave no figure. With PMOS x1.5 and 2R/3 the INL bench read
+0.796% at ss, -40 C, 1.32 V and 0.495% at ff_cold.
+
+The last candidate is the drawn one. In the same runs it reads 0.603% at
+ss_cold, 0.412% at ff_hot, 0.457% at ff_cold, 0.155% at tt, -40 C, 1.08 V,
+0.177% at tt, 125 C, 1.32 V, 0.228% at tt, 125 C, 1.08 V, 0.448% at ss,
+-40 C, 1.32 V and 0.372% at ss, 125 C, 1.08 V, where f_min is 115.8 MHz.
+The drawn row puts the ctl7 shunt's single unit in the middle and its
+branch of two mirrored, where the candidate held all three on the left of
+the middle, so the whole CI run's figures are the drawn core's.
+

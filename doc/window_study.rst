@@ -18,8 +18,8 @@ the control level
 
 where w is the top weight. The input reaches ctl8 through one series unit,
 so w is one half in a plain R-2R ladder, and stage 1 stays within 1/256 of
-the input step of V_LS. The shunt at ctl7 of section 13 sets w to 0.447
-and the weight of ctl7 to 0.117.
+the input step of V_LS. The shunt at ctl7 (2R/3) sets w to 0.462 and the
+weight of ctl7 to 0.154.
 A stage delay depends on its own control, and the ring period is twice the
 sum of the eight delays. Each stage is a pair of inverters whose pull-downs
 are starved by their own tails. A tail is a main device gated by the
@@ -30,31 +30,34 @@ The design is set for linearity first. The following table gives the chosen
 point, which holds the INL within 0.55% of span at every corner and
 crossing of section 5 and the ring within 114 to 526 MHz in the stepped
 runs of the schematic core. On the extracted core the ladder's lower stages
-were then made lighter, with the shunt at ctl7 now 3R/7 (sections 11 and
-13), and the INL bench reads 0.36 to 0.87% at the corners on a deck whose
-step error is measured (section 12).
+were then made lighter (sections 11 and 13), and later the stage's widths
+and the shunt at ctl7 were set again for typical devices at -40 C and
+1.32 V (design failures, section 5). The INL bench's deck has a measured
+step error (section 12).
 
 =====================  ==========================================
 Quantity               Value
 =====================  ==========================================
 Level select V_LS      0.575 VDD, 23 of the divider's 40 units
-Top ladder weight w    0.447, one series unit from vin to ctl8
-Shunt at ctl7          3R/7, two units and a branch of three
+Top ladder weight w    0.462, one series unit from vin to ctl8
+Shunt at ctl7          2R/3, one unit and a branch of two
 Leg                    0.5 of the main starving device
 Ladder node capacitor  0.5 pF cmim on each of ctl1 to ctl8
 Leg gate filter        one 20 kOhm unit and 1 pF cmim
 =====================  ==========================================
 
 The stage sizes are those of ``cells/delay_cell.spice`` and are listed in
-the next table. Every width is 0.85 of the first cut's (section 6.2).
+the next table. The sections below ran the earlier stage, whose widths were
+0.85 of the first cut's (section 6.2): inverter PMOS 3.74 um, main starving
+device 3.4 um and leg 1.7 um, the others as now.
 
 ========================  ===========  ========  ==========
 Device                    W (um)       L (um)    Per stage
 ========================  ===========  ========  ==========
-Inverter PMOS             3.74         0.13      2
+Inverter PMOS             4.68         0.13      2
 Inverter NMOS             5.61         0.13      2
-Main starving NMOS        3.4          2.0       2
-Leg NMOS                  1.7          2.0       2
+Main starving NMOS        3.23         2.0       2
+Leg NMOS                  1.62         2.0       2
 Cross-coupled PMOS        1.19         0.13      2
 ========================  ===========  ========  ==========
 

@@ -17,7 +17,7 @@ the channel's code, and a sinc-squared filter decimates the codes by 125 to
        |                                       |
        +-- rppd divider -- tap --> [buffer] -- vls
                                                |
-          core:  ladder (inverse R-2R, 29 rppd units, 3R/7 at ctl7) -> ctl1 .. ctl8
+          core:  ladder (inverse R-2R, 27 rppd units, 2R/3 at ctl7) -> ctl1 .. ctl8
                  ring (8 pseudo-differential current-starved cells)
                  phase buffers -> p0 .. p15
                                                |
@@ -88,7 +88,7 @@ under `$PDK_ROOT`:
 | Command | What it does |
 |---|---|
 | `make` | builds the logic's d_cosim library with vlnggen and its standard-cell netlist with Yosys |
-| `make test` | builds and runs the Tcl tests side by side, then the logic tests (the logic bench among them) beside `signoff run` on every configuration in `signoff/`, after printing `signoff/pending`; the channel's configuration starts first, and the others run while its planted faults run |
+| `make test` | builds and runs the Tcl tests side by side, then the logic tests (the logic bench among them) beside `signoff run` on every configuration in `signoff/`, after printing `signoff/pending`; the channel's configuration starts first, the INL runs at the typical crossings once its last bench has started, and the others while its planted fault runs |
 
 `make test` is the test command of CI (`.ci/run`). `make flow` runs the
 OpenROAD flow of the logic on its own (`build/flow`). `make window` runs the
