@@ -93,18 +93,13 @@ logic-test: all
 	cat $(TESTS)/bench.log
 	grep -qx 'failures = 0' $(TESTS)/bench.log && grep -qx 'unknown_outputs = 0' $(TESTS)/bench.log
 
-# The channel's configuration starts first, on every core. Once it has
-# started the runs of its last bench (or its planted fault), its runs only
-# end and free cores, so the INL runs at the typical crossings start then.
-# Its planted fault reruns the model on four cores, and the other
-# configurations start in turn when it begins (or when the channel ends).
-# Each configuration prints to its own file, and the files are printed in
-# order at the end.
+# The channel's configuration starts first, on every core. Its planted fault
+# reruns the model on four cores and leaves the others idle, so the other
+# configurations wait until it starts (or until the channel ends) and then
+# run in turn. Each configuration prints to its own file, and the files are
+# printed in order at the end.
 MAIN_CONFIG := signoff/orgringbridge.toml
-LONG_CONFIG := signoff/typical_crossings.toml
 MAIN_OUT    := $(BUILD)/signoff/$(basename $(notdir $(MAIN_CONFIG)))
-# the bench of the channel's last row, whose runs start last
-MAIN_LAST   := flow
 SIGNOFF_OUT := $(BUILD)/signoff-out
 
 signoff: all
@@ -117,11 +112,8 @@ signoff: all
 	    echo $$status > $(SIGNOFF_OUT)/$$name.status; \
 	}; \
 	rm -rf $(MAIN_OUT); run $(MAIN_CONFIG) & main=$$!; \
-	while kill -0 $$main 2>/dev/null && [ ! -d $(MAIN_OUT)/spec/$(MAIN_LAST) ] \
-	    && [ ! -d $(MAIN_OUT)/faults ]; do sleep 5; done; \
-	run $(LONG_CONFIG) & \
 	while kill -0 $$main 2>/dev/null && [ ! -d $(MAIN_OUT)/faults ]; do sleep 5; done; \
-	for config in $(filter-out $(MAIN_CONFIG) $(LONG_CONFIG),$(CONFIGS)); do run $$config; done; \
+	for config in $(filter-out $(MAIN_CONFIG),$(CONFIGS)); do run $$config; done; \
 	wait
 	@failed=0; \
 	for config in $(CONFIGS); do \
@@ -179,9 +171,11 @@ inl_baseline:
 bias_states:
 	signoff sim benches/studies.toml bias_states --samples 0 --out $(BUILD)/bias_states
 
-# Block benches at the crossings of the operating range, drawn core
-# (doc/crossings.rst)
-CROSSING_CORNERS := ss_hot_lv,ff_cold_lv,ff_hot_lv,ss_cold_hv,ss_hot_hv,ss_cold_bcs,ff_hot_wcs,ff_cold_wcs
+# Block benches at the crossings of the operating range, drawn core, with
+# slow and fast devices and then with typical ones (doc/crossings.rst)
+SLOW_FAST_CROSSINGS := ss_hot_lv,ff_cold_lv,ff_hot_lv,ss_cold_hv,ss_hot_hv,ss_cold_bcs,ff_hot_wcs,ff_cold_wcs
+TYPICAL_CROSSINGS   := tt_cold_hv,tt_cold_lv,tt_hot_hv,tt_hot_lv
+CROSSING_CORNERS    := $(SLOW_FAST_CROSSINGS),$(TYPICAL_CROSSINGS)
 
 crossings: layout
 	signoff sim study/crossings.toml loop startup inl --corner $(CROSSING_CORNERS) \

@@ -712,4 +712,4 @@ Two later findings are listed in the following table.
      - INL 1.22% with typical devices at -40 C, 1.32 V, where no bench ran.
      - Main row missed
      - Wider inverter PMOS, narrower tails, 2R/3 at ctl7
-     - ``signoff/typical_crossings.toml`` in CI
+     - ``make crossings``, twelve crossings

@@ -88,7 +88,7 @@ under `$PDK_ROOT`:
 | Command | What it does |
 |---|---|
 | `make` | builds the logic's d_cosim library with vlnggen and its standard-cell netlist with Yosys |
-| `make test` | builds and runs the Tcl tests side by side, then the logic tests (the logic bench among them) beside `signoff run` on every configuration in `signoff/`, after printing `signoff/pending`; the channel's configuration starts first, the INL runs at the typical crossings once its last bench has started, and the others while its planted fault runs |
+| `make test` | builds and runs the Tcl tests side by side, then the logic tests (the logic bench among them) beside `signoff run` on every configuration in `signoff/`, after printing `signoff/pending`; the channel's configuration starts first, and the others run while its planted fault runs |
 
 `make test` is the test command of CI (`.ci/run`). `make flow` runs the
 OpenROAD flow of the logic on its own (`build/flow`). `make window` runs the
