@@ -21,7 +21,7 @@ in the script.
    :width: 100%
 
 The picture is made by ``layout/picture.py`` from ``build/layout/core.gds``.
-The core measures 135.2 um by 116.7 um, or 0.0158 mm2. Its parts are placed
+The core measures 135.1 um by 116.4 um, or 0.0157 mm2. Its parts are placed
 as the following table gives.
 
 =======================  ========================  ==============================
@@ -30,9 +30,9 @@ Part                     Size (um)                 Place
 Ladder and leg filter    48.9 by 79.9              upper left, in a p-tap ring
 Decoupling               three rows of three,      right of the ladder
                          19.2 and 27.2 square
-Control channel          16 tracks, 9.0 high       under the ladder and the caps
-Ring                     105.7 by 18.3, eight      bottom, in a p-tap ring
-                         slices of 13.0 by 16.5
+Control channel          15 tracks, 8.4 high       under the ladder and the caps
+Ring                     105.7 by 18.6, eight      bottom, in a p-tap ring
+                         slices of 13.0 by 16.8
 =======================  ========================  ==============================
 
 2. Ladder
@@ -141,9 +141,9 @@ vleg          Metal3     left end of its track in the control channel
 6. Verification
 ===============
 
-In the whole CI run of commit 1593b62, ``signoff run signoff/core.toml``
+In the whole CI run of commit 20e1ecd, ``signoff run signoff/core.toml``
 finds no error in the kit's KLayout DRC deck, matches the layout to
-``cells/core.spice`` in LVS (183 devices and 20 ports), and extracts 987 fF
+``cells/core.spice`` in LVS (181 devices and 20 ports), and extracts 996.9 fF
 of wiring, which every core row simulates.
 Density and antenna rules are not run on the core. The planted fault
 ``tests/faults/ladder_unit_left_out.patch`` leaves the series unit between
@@ -162,17 +162,17 @@ the schematic at each corner (``signoff sim signoff/core.toml core_ends
 Corner     f_min extracted      f_max extracted      f_min schematic      f_max schematic
            (MHz)                (MHz)                (MHz)                (MHz)
 =========  ===================  ===================  ===================  ===================
-tt         246.9                298.4                235.2                298.2
-ss_cold    158.3                198.4                155.4                209.3
-ff_hot     253.7                285.5                242.4                283.6
-ff_cold    486.2                596.5                442.8                572.2
+tt         226.9                275.4                225.2                269.2
+ss_cold    144.0                183.5                148.6                187.6
+ff_hot     242.1                275.3                236.3                266.5
+ff_cold    442.7                546.3                423.6                510.1
 =========  ===================  ===================  ===================  ===================
 
-The extracted figures come from that CI run with the 3R/7 ladder, and the
-schematic ones from a run of an earlier ladder, which was not repeated.
+The extracted figures come from that CI run, and the schematic ones from
+``signoff sim`` runs of commit 20e1ecd, four at once.
 
 The schematic gives each device of the input pair the drain of a single
 finger, while the drawn pair shares one middle drain between its two
 fingers, about 56% of that area, so the smaller junction offsets part of the
-wiring. Row ``core_f_min`` is met at every corner, with 158.3 MHz at ss_cold
+wiring. Row ``core_f_min`` is met at every corner, with 144.0 MHz at ss_cold
 against 100 MHz.

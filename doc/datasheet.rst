@@ -30,7 +30,7 @@ The signal path is shown below.
           |                                       |
           +-- rppd divider -- tap --> [buffer] -- vls
                                                   |
-             core:  ladder (inverse R-2R, 29 rppd units) -> ctl1 .. ctl8
+             core:  ladder (inverse R-2R, 27 rppd units) -> ctl1 .. ctl8
                     ring (8 pseudo-differential current-starved cells)
                     phase buffers -> p0 .. p15
                                                   |
@@ -96,15 +96,20 @@ ff_hot     ff       1.32      3.6        125        bcs
 ff_cold    ff       1.32      3.6        -40        bcs
 =========  =======  ========  =========  =========  ========
 
-The blocks were also run at eight crossings of the range outside CI
-(``doc/crossings.rst``). Every row is met there but the out-of-reach span,
-and the worst INL is 0.85% at ss, -40 C, 1.32 V.
+The buffers, the start-up and the INL bench were also run outside CI at
+twelve crossings of the range (``doc/crossings.rst``): eight with slow and
+fast devices and four with typical devices and passives at 1.08 and 1.32 V
+and -40 and 125 C. Every one of those rows is met there but the
+out-of-reach span. The worst INL is 0.64% at ss, -40 C, 1.08 V with
+best-case passives, and with typical devices it is 0.54% at -40 C and
+1.32 V. The channel, power and model benches were not run at the
+crossings.
 
 4. Electrical characteristics
 =============================
 
 Every row below is simulated and judged by ``signoff run
-signoff/orgringbridge.toml`` in the whole CI run of commit 1593b62 on a clean
+signoff/orgringbridge.toml`` in the whole CI run of commit 20e1ecd on a clean
 clone, at the four corners of section 3.1, unless the row names fewer. The
 core (ladder, ring and phase buffers) is simulated from its capacitance-only
 extraction, and the bias, buffers and divider from their schematics, as they
@@ -125,43 +130,43 @@ corner where it occurs.
      - Status
    * - INL of input to frequency, 17 steps, best-fit line (% of span)
      - at most 1.0
-     - 0.868 (ss_cold 0.458, ff_hot 0.363, ff_cold 0.532)
-     - tt
+     - 0.600 (tt 0.497, ff_hot 0.409, ff_cold 0.454)
+     - ss_cold
      - extracted core
      - met
    * - INL over 10 fixed-seed mismatch samples at tt (% of span)
      - at most 1.5
-     - 0.969 (0.702 to 0.969)
-     - tt, sample 1
+     - 0.615 (0.373 to 0.615)
+     - tt, sample 10
      - extracted core
      - met
    * - Lowest ring frequency over the input range (MHz)
      - at least 100
-     - 158.6
+     - 144.3
      - ss_cold
      - extracted core
      - met
    * - Highest ring frequency over the input range (MHz)
      - at most 800
-     - 586.7
+     - 537.9
      - ff_cold
      - extracted core
      - met
    * - Ring frequency span over the input range (MHz)
      - at least 400
-     - 29.1 (45.4 tt, 35.9 ss_cold, 98.1 ff_cold)
+     - 30.7 (44.1 tt, 36.1 ss_cold, 93.3 ff_cold)
      - ff_hot
      - extracted core
      - out of reach, pending
    * - Phase margin of each buffer, loaded by the network (degrees)
      - at least 55
-     - 69.3
+     - 70.1
      - ff_hot, level buffer
      - schematic buffers
      - met
    * - Ring start after both supplies ramp in 10 us (us)
      - at most 0.5
-     - 0.0041
+     - 0.0043
      - ss_cold, latched start
      - extracted core
      - met
@@ -173,53 +178,55 @@ corner where it occurs.
      - met
    * - Smallest rise of eight-code averages on a full-scale ramp, tt (counts)
      - at least 0.125
-     - 2.125
+     - 1.75
      - tt
      - extracted core, logic in d_cosim
      - met
    * - Smallest rise of eight-code averages on a full-scale ramp (counts)
      - at least 0.125
-     - 0.75
+     - 1.0
      - ff_hot
      - extracted core, logic in d_cosim
      - met
    * - Power at mid-scale, logic included, bridge excluded (mW)
      - at most 2.0
-     - 1.48
+     - 1.42
      - tt only
      - extracted core, standard cells, Liberty
      - met
    * - SNDR, -6 dBFS tone, 50 kHz band (dB)
      - at least 36
-     - 42.1 (48.0 ss_cold, 62.1 ff_hot, 51.2 ff_cold)
-     - tt
+     - 45.7 (tt 50.1, ff_hot 50.7, ff_cold 47.3)
+     - ss_cold
      - model
      - met
    * - Model against extracted core, nine inputs (% of span)
      - at most 1.0
-     - 0.023
-     - ff_cold
+     - 0.191
+     - tt
      - model against extracted
      - met
    * - Stretch: INL (% of span)
      - at most 0.5
-     - 0.868
-     - tt
+     - 0.600
+     - ss_cold
      - extracted core
      - missed (stretch)
    * - Stretch: SNDR (dB)
      - at least 44
-     - 42.1
-     - tt
+     - 45.7
+     - ss_cold
      - model
-     - missed (stretch)
+     - met (stretch)
 
 The INL deck takes trapezoidal steps at reltol 1e-3 with its measuring
 windows paced near 30 ps. Against a reference found by halving the step
-limit to 5 ps, it read within 0.07% of span at every corner
-(``doc/window_study.rst``, section 12). The shunt at ctl7 (3R/7) balances
-the upward bow at tt against the downward bow of the slow cold conditions
-(section 13 of the same document).
+limit to 5 ps, it read within 0.07% of span at every corner on the earlier
+stage, and within 0.07% of a run with its pacing and step limit halved at
+tt and at tt, -40 C, 1.32 V on the present one (window study, sections 12.2
+and 12.3). The stage's widths and the shunt at ctl7 (2R/3) balance the
+upward bow at 27 C against the bend at the top of the range at -40 C and
+1.32 V (design failures, section 5).
 
 4.1 Transfer
 ------------
@@ -235,15 +242,19 @@ following table (figures of the model bench in the same CI run).
 ==========  ===============  ============  ========  ============  ================
 Corner      Gain (MHz/V)     Offset (MHz)  INL (%)   SNDR (dB)     Agreement (%)
 ==========  ===============  ============  ========  ============  ================
-tt          97.9             271.2         0.89      42.1          0.013
-ss_cold     84.1             177.1         0.47      48.0          0.006
-ff_hot      57.1             269.4         0.27      62.1          0.013
-ff_cold     192.1            537.5         0.45      51.2          0.023
+tt          91.9             250.0         0.53      50.1          0.191
+ss_cold     83.8             162.5         0.53      45.7          0.187
+ff_hot      58.0             258.1         0.38      50.7          0.147
+ff_cold     177.2            490.9         0.46      47.3          0.084
 ==========  ===============  ============  ========  ============  ================
 
 Gain and offset are those of the best-fit line of ring frequency against the
 bridge midpoint, with the offset at 0.5 VDD, before any calibration. The
 model's INL is taken from the same line over the 17 steps of the INL bench.
+The model is fitted to one stepped run of the extracted core over the INL
+bench's 17 inputs (200 ns at the first, 105 ns at each other), with its
+knots at the eight odd steps, and the agreement is its largest distance from
+that run's settled frequencies at the nine even steps, 0.3 to 0.7 VDD.
 
 4.2 Logic
 ---------
@@ -281,42 +292,42 @@ table (power bench, same CI run).
 =======================================  ============  =====================================
 Part                                     Power (mW)    Source
 =======================================  ============  =====================================
-Analog blocks on VDD (core, divider)     0.761         extracted core, transistors
+Analog blocks on VDD (core, divider)     0.736         extracted core, transistors
 Analog blocks on VDDA (bias, buffers)    0.139         schematic, transistors
-Ring-rate flops                          0.078         kit's standard-cell SPICE
-Clock-rate logic                         0.503         Liberty estimate (OpenSTA, typical)
-Total                                    1.481         limit 2.0
+Ring-rate flops                          0.073         kit's standard-cell SPICE
+Clock-rate logic                         0.478         Liberty estimate (OpenSTA, typical)
+Total                                    1.425         limit 2.0
 =======================================  ============  =====================================
 
-The ring runs at 265.2 MHz in this run. The clock-rate part is estimated by
+The ring runs at 246.2 MHz in this run. The clock-rate part is estimated by
 OpenSTA from the typical Liberty with the switching activity of a short
 Icarus run of the synthesised logic at mid-scale (989 instances). The same
-estimate puts the ring-rate flops at 0.167 mW, about twice their simulated
+estimate puts the ring-rate flops at 0.155 mW, about twice their simulated
 figure, so the clock-rate estimate is likely on the high side.
 
 5. Error budget
 ===============
 
 The budget of the SNDR at -6 dBFS in the 50 kHz band is given in the
-following table, at tt, the worst corner, from the model bench of the same
-CI run.
+following table, at ss_cold, the worst corner, from the model bench of the
+same CI run, with the mismatch row from the INL bench at tt.
 
 =============================================  ============  ===============================
 Contribution                                   Figure        Note
 =============================================  ============  ===============================
-INL of ring and ladder, model, tt              0.89%         HD2 near -42 dBc at -6 dBFS
-INL of the core's own frequencies, 17 inputs   0.80%         gear steps at reltol 1e-4
-Input buffer gain error                        -0.09%        gain 0.99908, shifts gain only
-Input buffer offset                            0.25 mV       0.05% of the 480 mV range
-Level buffer offset                            0.16 mV       shifts offset only
-Mismatch, worst of 10 samples (CI deck)        0.97%         against 0.87% nominal
-Jitter per stage, estimate                     871 fs        random walk of the phase
+INL of ring and ladder, model, ss_cold         0.53%         sets the harmonics
+INL of the core's own frequencies, 17 inputs   0.61%         the model bench's stepped run
+Input buffer gain error                        -0.08%        gain 0.99922, shifts gain only
+Input buffer offset                            0.21 mV       0.05% of the 432 mV range
+Level buffer offset                            0.14 mV       shifts offset only
+Mismatch, worst of 10 samples at tt            0.615%        against 0.497% nominal
+Jitter per stage, estimate                     349 fs        random walk of the phase
 Quantisation                                   1/16 period   first-order shaped, OSR 250
-SNDR, all of the above in the model            42.1 dB       limit 36 dB
+SNDR, all of the above in the model            45.7 dB       limit 36 dB
 =============================================  ============  ===============================
 
-The second harmonic of the remaining upward bow sets the SNDR. The noise
-floor of the spectrum below, which carries the jitter estimate and the
+The harmonics of the remaining bow set the SNDR. The noise floor of the
+spectrum below (tt), which carries the jitter estimate and the
 quantisation, lies more than 60 dB under the tone over the band.
 
 The jitter figure is an estimate from ``.noise``: one delay cell of the
@@ -338,9 +349,8 @@ which gate nothing.
 =====================================  ============  ==========================================
 Row                                    Limit         Best figure and reason
 =====================================  ============  ==========================================
-Frequency span, every corner           400 MHz       29.1 MHz at ff_hot; out of reach
-Stretch INL                            0.5%          0.868% at tt
-Stretch SNDR                           44 dB         42.1 dB at tt
+Frequency span, every corner           400 MHz       30.7 MHz at ff_hot; out of reach
+Stretch INL                            0.5%          0.600% at ss_cold
 =====================================  ============  ==========================================
 
 The frequency span is out of reach with INL held near 1%: a span of
@@ -348,14 +358,14 @@ The frequency span is out of reach with INL held near 1%: a span of
 input range at every corner, while binary ladder weights on a MOS stage law
 keep the INL within 1% only up to a ratio near 1.5. The attempts at the
 span are recorded in ``doc/span/``, and those at the linearity in
-``doc/window_study.rst`` (sections 4, 6, 7, 10.3, 11 and 13). The design
-point of 0.7% at every corner and crossing is missed at tt (0.868%) and at
-ss, -40 C, 1.32 V (0.85%), after three recorded attempts at the ladder.
+``doc/window_study.rst`` (sections 4, 6, 7, 10.3, 11 and 13) and in the
+design failures (section 5). The design point of 0.7% holds at every corner
+and at the twelve crossings of section 3.
 
 7. Layout
 =========
 
-The drawn core (ladder, ring and phase buffers, 15,768 um2) is clean in DRC
+The drawn core (ladder, ring and phase buffers, 15,728 um2) is clean in DRC
 and matches its schematic in LVS (``signoff run signoff/core.toml``). It is
 described in ``doc/core_layout.rst`` and shown below.
 

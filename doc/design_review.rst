@@ -329,46 +329,44 @@ log's last change.
 ----------
 
 The following table gives the CPU minutes of each part in the whole CI runs
-of commits c8cb888 and 1593b62 (the second with the smaller configurations
-moved into the channel's fault phase, no deck changed), and the budget.
+of commits 1593b62, 7573cc9 and 20e1ecd, and the budget. Commit 7573cc9 ran
+the INL bench at the four typical crossings in a configuration of its own,
+started beside the channel's last runs; commit 20e1ecd runs them in ``make
+crossings``, outside CI. The model and its planted fault run the settled,
+stepped ring run of the extracted core since commit ad6c71f.
 
-==============================  =====  ========  ========  ========
-Part                            Runs   c8cb888   1593b62   Budget
-==============================  =====  ========  ========  ========
-inl, 4 corners and 10 samples   14     133.7     121.1     205
-channel                         4      27.9      34.3      26
-startup                         4      24.9      26.7      21
-model                           4      14.0      16.5      14
-flow, power, loop, logic        7      8.7       10.4      12
-planted faults, run last        10     16.2      16.0      14
-core, buffer and bias           8      5.9       5.8       8
-Whole run                              231.4     231.0     300
-Wall time (s)                          2542      2346      2400
-==============================  =====  ========  ========  ========
+==============================  =====  ========  ========  ========  ========
+Part                            Runs   1593b62   7573cc9   20e1ecd   Budget
+==============================  =====  ========  ========  ========  ========
+inl, 4 corners and 10 samples   14     121.1     145.6     135.1     205
+channel                         4      34.3      38.4      32.5      26
+startup                         4      26.7      29.0      26.5      21
+model                           4      16.5      26.5      20.8      14
+flow, power, loop, logic        7      10.4      12.7      9.8       12
+planted faults, run last        10     16.0      25.4      21.2      14
+core, buffer and bias           8      5.8       8.3       5.4       8
+inl at the typical crossings    4                47.4
+Whole run                              231.0     333.3     251.3     300
+Wall time (s)                          2346      2639      2326      2400
+==============================  =====  ========  ========  ========  ========
 
-The whole run stays within its budget with about 70 CPU minutes to spare,
-which the modes and drawn blocks that follow need. The channel, start-up
-and model benches run 2 to 8 minutes over their lines with decks unchanged
-since those lines were measured, because a run's wall time grows with the
-load beside it (the channel's four runs took 27.9 and 34.3 minutes in the
-two runs), and the planted faults 2 minutes over, because the model that
-the fourth fault reruns takes four corners. The wall time of 2346 s leaves
-under a minute of the 40 that CI may take. The whole CI run of commit
-18cf59d, which changed a comment only, took 2092 s with runs adding up to
-204.9 CPU minutes, so the load alone moves the wall time by about four
-minutes.
+The run of commit 20e1ecd stays within the 300 CPU minutes and the 40
+minutes, with 49 CPU minutes and 74 s to spare. The channel, start-up, model
+and fault lines run over their own lines, and the INL line under its own,
+because a run's wall time grows with the load beside it (the fourteen INL
+runs took 121.1 and 135.1 minutes with the same deck). The model and its
+fault cost 9 CPU minutes more than in the run of commit 1593b62, for the
+settled runs that the agreement row needs. With the typical crossings in CI
+the run took 2639 s and 333.3 CPU minutes, over both limits, so they run in
+``make crossings`` (``doc/crossings.rst``).
 
 The wall time is set by the order of the runs, which the locked rows fix.
-The fourteen INL runs fill two waves of about 9.5 minutes each, the
-channel's run at ff_cold (11.3 minutes) starts only when the second wave
-ends, and the planted faults then run with two cores each, so the model's
-four corners take two rounds of about 4 minutes. In the run of commit
-c8cb888 the core's configuration added 2.3 minutes before the channel's
-started, and the build and Tcl tests 1.2 minutes; both now run beside other
-work. In the run of commit 1593b62 the channel's checks took 1800 s and its
-planted faults 517 s. A shorter channel run at ff_cold or a cheaper model
-bench is the next saving, since each sits on the path that sets the wall
-time.
+The fourteen INL runs fill two waves of about 10 minutes each, the
+channel's run at ff_cold (12.9 minutes) starts only when the second wave
+ends, and the planted fault then reruns the model's four corners at once
+(6.3 minutes at ff_cold), beside the smaller configurations. A shorter
+channel run at ff_cold or a cheaper model bench is the next saving, since
+each sits on the path that sets the wall time.
 
 5.2 Savings
 -----------
@@ -482,11 +480,14 @@ they are, for the following reasons.
   report 7 s. A looser placement would move the setup slack, which is
   0.118 ns at the slow corner.
 - ``loop`` and ``logic`` take seconds (``loop`` 4 s at ff_cold and tt, ``logic`` 10 s).
-- ``model`` (167 to 204 s at the four corners): the ring runs in place take
-  133 to 168 s of it, the DC sweep 1 s, the stage noise 14 s and the tone
-  in Icarus 17 s. The ring runs rest on the 10 ps gear steps at reltol
-  1e-4 that the agreement row needs, and their shortest record is set by
-  the periods measured.
+- ``model`` (4.5 to 6.0 minutes at the four corners in the whole CI run of
+  commit 20e1ecd): the stepped ring run of the extracted core takes 267 to
+  448 s of it in the run of commit 7573cc9, the stage noise 18 to 26 s and
+  the tone in Icarus 22 to 28 s. The stepped run at reltol 2e-3 in place of
+  1e-3 took 220 s in place of 245 s at tt and 247 s in place of 347 s at
+  ff_cold (single ``signoff sim`` runs, four at once on commit 7573cc9), but
+  moved the agreement at ff_cold from 0.084 to 0.844% and the model's INL
+  from 0.46 to 1.12%, so the run keeps reltol 1e-3.
 
 5.5 Time-outs
 -------------
@@ -503,7 +504,7 @@ Bench        Longest run                       Here (s)    CI (s)    Time-out
 inl          ff_cold, CI run of c8cb888                    693       17 min
 startup      ff_cold                           496         670       17 min
 channel      ff_cold                           604         815       20 min
-model        ff_cold                           204         275       8 min
+model        ff_cold, CI run of 7573cc9                    498       11 min
 flow         (no corners)                      287         387       10 min
 power        tt                                176         238       6 min
 loop         ff_cold                           4           6         1 min
@@ -514,7 +515,10 @@ core_ends    ff_cold (signoff/core.toml)       114         154       4 min
 The times of ``core_ends`` come from ``signoff run signoff/core.toml -j 2``,
 which passed, and the others from the runs of sections 5.2 to 5.4. The
 channel's run at ff_cold under CI load comes to 13.6 minutes, so its
-time-out of 20 minutes is 1.47 times that run.
+time-out of 20 minutes is 1.47 times that run. In the whole CI run of commit
+20e1ecd the longest runs took 11.8 minutes (inl), 9.6 (startup), 12.9
+(channel), 6.0 (model) and 5.6 (flow), and in that of commit 7573cc9, with
+the typical crossings' runs beside them, 12.7, 10.5, 15.7, 8.3 and 7.9.
 
 signoff starts a configuration's runs in the order of its rows, which the
 locked limits file sets, and has no key for another order. The ``inl`` rows

@@ -101,7 +101,7 @@ its cause and its fix.
        heavier ctl7 shunt lessens the bend but deepens the upward bow at
        27 C
      - Inverter PMOS 4.68 um, main starving devices 3.23 um with legs of
-       1.62 um, and 2R/3 at ctl7: 0.520% there and 0.483% at tt on the INL
+       1.62 um, and 2R/3 at ctl7: 0.541% there and 0.497% at tt on the INL
        bench (section 5)
 
 2. Logic
@@ -202,6 +202,14 @@ its cause and its fix.
        knots at the odd steps and agreement at the even ones. The steps
        settle within 0.14% of span by 80 ns at every corner, and at tt the
        model lies within 0.24% of span of the INL bench
+   * - The whole CI run of commit 7573cc9 took 2639 s and 333.3 CPU
+       minutes, against 40 minutes and 300
+     - The INL bench at the four typical crossings ran in CI in a
+       configuration of its own, 47.4 CPU minutes beside the channel's
+       276.4. A cheaper model ring run at reltol 2e-3 moved the model's
+       agreement at ff_cold from 0.084 to 0.844%
+     - The typical crossings run in ``make crossings`` with the other eight
+       crossings, outside CI, and the model's run is unchanged
    * - Window study sweeps at a 40 ps step were 1.4% off in frequency
      - The step was fixed while the ring period changed by ten times
      - The step follows the measured period
@@ -451,5 +459,7 @@ ss_cold, 0.412% at ff_hot, 0.457% at ff_cold, 0.155% at tt, -40 C, 1.08 V,
 -40 C, 1.32 V and 0.372% at ss, 125 C, 1.08 V, where f_min is 115.8 MHz.
 The drawn row puts the ctl7 shunt's single unit in the middle and its
 branch of two mirrored, where the candidate held all three on the left of
-the middle, so the whole CI run's figures are the drawn core's.
+the middle. The drawn core reads 0.497% at tt, 0.600% at ss_cold, 0.409% at
+ff_hot and 0.454% at ff_cold in the whole CI run of commit 20e1ecd, and
+0.541% at tt, -40 C, 1.32 V in ``make crossings``.
 

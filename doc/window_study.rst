@@ -678,6 +678,25 @@ span at ff_cold, so the bows must never be judged on it.
 The study was not repeated on the ladder of section 13, whose ring runs
 within 1% of the same frequencies at every corner.
 
+12.3 Present stage
+------------------
+
+The present stage and ladder (section 1) were run in the CI deck and in the
+same deck with both its step controls halved, 10.4 GHz window pacing and a
+25 ps limit (``signoff sim ... inl --samples 0`` on copies of commit
+7573cc9, four runs at once). The following table gives the INL and the
+analysis time that ngspice reports.
+
+===========  ===========  ==========  ===========  ==========  ==========
+Corner       CI deck (%)  CPU (s)     Halved (%)   CPU (s)     Move (%)
+===========  ===========  ==========  ===========  ==========  ==========
+tt           0.497        569         0.436        932         -0.062
+tt_cold_hv   0.541        613         0.556        1001        +0.016
+===========  ===========  ==========  ===========  ==========  ==========
+
+The CI deck lies within 0.07% of span of the halved run at both, as it did
+on the earlier stage, and reads the higher figure at tt.
+
 13. Attempt 6: balance of the bows
 ==================================
 
@@ -709,15 +728,14 @@ R/2, two in parallel          2      0.129   0.960                              
 At ss_cold_bcs the same ladders read 0.712, 0.585 and 0.522% (R/3, R||R||2R
 and R||R||3R). Weight added to stages 1 to 7 raises tt by about three
 quarters of what it takes off ss_cold_hv, and the two meet near 0.84% with
-3R/7, the ladder with the least worst condition of the four. It is the
-ladder now drawn (``cells/ladder.spice``), with its three-unit branch beside
-the leg filter's unit in the middle of the row (``doc/core_layout.rst``).
-The figures of the drawn ladder at the corners are those of the whole CI
-run (README), and at the crossings those of ``doc/crossings.rst``.
+3R/7, the ladder with the least worst condition of the four.
 
 None of the three attempts reaches 0.7% at every corner and crossing, which
 the design point asks for. The bows at tt and ss_cold_hv pull the ladder in
 opposite directions, and with every ladder tried the error at ss_cold_hv
 falls by 0.96 to 1.24% of span from the fourteenth step to the last, a
-compression that the shunts lessen but do not remove. The best attempt
-stands, with 0.845% at tt against the specification's 1.0%.
+compression that the shunts lessen but do not remove. With 3R/7 the same
+compression reached 1.22% with typical devices at -40 C and 1.32 V, and the
+stage's widths were then set again with a 2R/3 shunt (design failures,
+section 5), which holds the design point at every corner and crossing
+(README and ``doc/crossings.rst``).

@@ -30,7 +30,7 @@ the channel's code, and a sinc-squared filter decimates the codes by 125 to
 
 Every row of the specification is simulated and judged by `signoff run` in
 CI. The following table gives each row's worst figure over the corners (tt,
-ss_cold, ff_hot, ff_cold) from the whole CI run of commit 1593b62 on a clean
+ss_cold, ff_hot, ff_cold) from the whole CI run of commit 20e1ecd on a clean
 clone. The core (ladder, ring and phase buffers) is simulated from its
 extraction, and the bias, buffers and divider from their schematics, as they
 are not drawn yet. The datasheet, `doc/datasheet.rst`, gives every corner,
@@ -38,47 +38,48 @@ the error budget and the plots.
 
 | Row | Limit | Figure | Worst corner | View | Status |
 |---|---|---|---|---|---|
-| INL, % of span | at most 1.0 | 0.868 (0.458 ss_cold, 0.363 ff_hot, 0.532 ff_cold) | tt | extracted | met |
-| INL over 10 mismatch samples, % | at most 1.5 | 0.969 (0.702 to 0.969) | tt sample 1 | extracted | met |
-| Lowest ring frequency, MHz | at least 100 | 158.6 | ss_cold | extracted | met |
-| Highest ring frequency, MHz | at most 800 | 586.7 | ff_cold | extracted | met |
-| Frequency span, MHz | at least 400 | 29.1 | ff_hot | extracted | out of reach, pending |
-| Buffer phase margin, degrees | at least 55 | 69.3 | ff_hot, level buffer | schematic buffers | met |
-| Ring start after the supply ramp, us | at most 0.5 | 0.0041 | ss_cold | extracted | met |
+| INL, % of span | at most 1.0 | 0.600 (tt 0.497, ff_hot 0.409, ff_cold 0.454) | ss_cold | extracted | met |
+| INL over 10 mismatch samples, % | at most 1.5 | 0.615 (0.373 to 0.615) | tt sample 10 | extracted | met |
+| Lowest ring frequency, MHz | at least 100 | 144.3 | ss_cold | extracted | met |
+| Highest ring frequency, MHz | at most 800 | 537.9 | ff_cold | extracted | met |
+| Frequency span, MHz | at least 400 | 30.7 | ff_hot | extracted | out of reach, pending |
+| Buffer phase margin, degrees | at least 55 | 70.1 | ff_hot, level buffer | schematic buffers | met |
+| Ring start after the supply ramp, us | at most 0.5 | 0.0043 | ss_cold | extracted | met |
 | Bias start after the supply ramp, us | at most 0.5 | 0 | every corner | schematic | met |
-| Smallest rise of eight-code averages on the ramp, tt, counts | at least 0.125 | 2.125 | tt | extracted, logic in d_cosim | met |
-| Smallest rise of eight-code averages on the ramp, counts | at least 0.125 | 0.75 | ff_hot | extracted, logic in d_cosim | met |
-| Power at mid-scale, logic included, mW | at most 2.0 | 1.481 (analog 0.899, ring-rate flops 0.078, clock-rate logic 0.503 as a Liberty estimate) | tt | extracted core, kit's cells, Liberty estimate | met |
-| SNDR at -6 dBFS in 50 kHz, dB | at least 36 | 42.1 (48.0 ss_cold, 62.1 ff_hot, 51.2 ff_cold) | tt | model | met |
-| Model against extracted core, % of span | at most 1.0 | 0.023 | ff_cold | model against extracted | met |
+| Smallest rise of eight-code averages on the ramp, tt, counts | at least 0.125 | 1.75 | tt | extracted, logic in d_cosim | met |
+| Smallest rise of eight-code averages on the ramp, counts | at least 0.125 | 1.0 | ff_hot | extracted, logic in d_cosim | met |
+| Power at mid-scale, logic included, mW | at most 2.0 | 1.425 (analog 0.874, ring-rate flops 0.073, clock-rate logic 0.478 as a Liberty estimate) | tt | extracted core, kit's cells, Liberty estimate | met |
+| SNDR at -6 dBFS in 50 kHz, dB | at least 36 | 45.7 (tt 50.1, ff_hot 50.7, ff_cold 47.3) | ss_cold | model | met |
+| Model against extracted core, % of span | at most 1.0 | 0.191 (ss_cold 0.187, ff_hot 0.147, ff_cold 0.084) | tt | model against the core's settled steps | met |
 | Logic bench, failed checks | 0 | 0 | | RTL | met |
 | Reset test, unknown outputs | 0 | 0 | | RTL | met |
 | Setup slack of the routed logic, ns | at least 0 | 0.118 (fast corner 0.418) | | routed | met |
 | Hold slack of the routed logic, ns | at least 0 | 0.109 (slow corner 0.257) | | routed | met |
 | Routing and antenna violations | 0 | 0 | | routed | met |
 
-The stretch rows are printed and gate nothing: INL 0.868% against 0.5%,
-and SNDR 42.1 dB against 44 dB, both at tt. The four planted faults are
-each judged caught in the same run: the missing Miller capacitor (8.7
-degrees at ff_cold), the swapped first difference (6822 failed checks), the
-ctl3 shunt returned to vin (SNDR 29.4 to 35.99 dB, below 36 dB at every
-corner) and the unit resistor left out of the drawn row (LVS).
+The stretch rows are printed and gate nothing: INL 0.600% against 0.5% at
+ss_cold is missed, and SNDR 45.7 dB against 44 dB is met. The four planted
+faults are each judged caught in the same run: the missing Miller capacitor
+(8.7 degrees at ff_cold), the swapped first difference (6822 failed
+checks), the ctl3 shunt returned to vin (SNDR 30.9 to 36.8 dB, below 36 dB
+at three corners) and the unit resistor left out of the drawn row (LVS).
 
 The INL deck takes trapezoidal steps with the measuring windows paced near
 30 ps. A study of step limits, tolerances and pacing against a reference
-found by halving the step to 5 ps puts it within 0.07% of span of the
-converged figure at every corner (`doc/window_study.rst`, section 12). The
-ladder's shunt at ctl7 (3R/7) balances the upward bow at tt against the
-downward bow at ss, -40 C, 1.32 V, the worst crossing of the operating
-range, which reads 0.85% (`doc/crossings.rst`, and section 13 of the window
-study).
+found by halving the step to 5 ps put it within 0.07% of span of the
+converged figure at every corner, and on the present stage it lies within
+0.07% of a run with its step controls halved at tt and at tt, -40 C, 1.32 V
+(`doc/window_study.rst`, sections 12.2 and 12.3). The stage's widths and
+the ladder's shunt at ctl7 (2R/3) balance the upward bow at 27 C against
+the bend at the top of the range with typical devices at -40 C and 1.32 V.
+`make crossings` runs the buffers, start-up and INL benches outside CI at
+twelve crossings of supply, temperature and process; every row there but
+the span is met, with the INL at most 0.64% (`doc/crossings.rst`).
 
-CI run time: the whole CI run of commit 1593b62 took 2346 s on 8 cores, and
-its runs added up to 231.0 CPU minutes, the longest being the channel at ff_cold with 12.9 minutes
-(`doc/design_review.rst`, section 5). The whole CI run of commit 18cf59d,
-which changed a comment only, gave the same figures in 2092 s with runs
-adding up to 204.9 CPU minutes. `.ci/run` prints the summed time of
-each configuration at the end of its log.
+CI run time: the whole CI run of commit 20e1ecd took 2326 s on 8 cores,
+and its runs added up to 251.3 CPU minutes, the longest being the channel
+at ff_cold with 12.9 minutes (`doc/design_review.rst`, section 5). `.ci/run`
+prints the summed time of each configuration at the end of its log.
 
 ## Building and testing
 
