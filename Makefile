@@ -12,7 +12,7 @@ CELLS_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdce
 TESTS       := $(BUILD)/tests/logic
 MAGICRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all cosim logic layout flow plots test tools-test logic-test signoff window inl_baseline bias_states crossings inl_numerics clean
+.PHONY: all cosim logic layout flow plots test tools-test logic-test signoff window inl_baseline bias_states crossings inl_numerics model_steps clean
 
 all: cosim logic layout
 
@@ -188,6 +188,16 @@ NUMERICS_JOBS ?= 5
 
 inl_numerics: layout
 	tclsh study/numerics.tcl -jobs $(NUMERICS_JOBS) -out $(BUILD)/numerics
+
+# The model bench's stepped run against the same run with the steps in its
+# measuring windows halved until they settle, at the four corners, and its
+# two rows judged (datasheet, section 4.1). A corner's bench starts the
+# deck's stepped runs and those of two halvings at once, one ngspice
+# thread each, and any further halving after them.
+MODEL_STEPS_JOBS ?= 2
+
+model_steps: layout
+	signoff run study/model_steps.toml --only spec -j $(MODEL_STEPS_JOBS) --out $(BUILD)/model_steps
 
 # Datasheet plots from the last signoff run of the channel and the layout
 # picture (doc/datasheet.rst)

@@ -37,9 +37,11 @@ Xdut  mid p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 vdda vdd 0 chann
 * Step control in the measuring windows
 * ----------------------------------------------------------------------------
 
-* The INL bench's window pacing: three sines on small capacitors hold the
-* steps near 30 ps from 2 ns before each window to its end.
-.param pace=5.2g
+* Window pacing as in the INL bench: three sines on small capacitors hold
+* the steps short from 2 ns before each window to its end, by their own
+* truncation error. The pacing frequency and the tran line's step limit
+* come from model/run.tcl (at 5.2 GHz, steps near 28 ps).
+.param pace=@PACE@
 Vwindow window 0 @WINDOW@
 Bpace1  pace1  0 V = v(window) * sin(2*pi*pace*time)
 Bpace2  pace2  0 V = v(window) * sin(2*pi*pace*time + 2*pi/3)
@@ -57,7 +59,7 @@ Cpace3  pace3  0 1p
 .control
 set num_threads=1
 save p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 xdut.vin xdut.vls
-tran 50p @STOP@
+tran @LIMIT@ @STOP@
 let vin = v(xdut.vin)
 let vls = v(xdut.vls)
 set wr_singlescale

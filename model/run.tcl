@@ -16,6 +16,14 @@ namespace eval model {
     variable hold   105e-9
     variable window 25e-9
 
+    # step limit of the stepped run, and frequency of the pacing sines that
+    # hold the steps short in each measuring window (ring_steps.sp)
+    variable step 50e-12
+    variable pace 5.2e9
+
+    # stepped runs that share the inputs, run at once
+    variable chains 1
+
     # tone record at 200 kS/s: 1024 samples, bin 79 (15.43 kHz), -6 dBFS
     variable rate      200e3
     variable samples   1024
@@ -74,6 +82,14 @@ proc model::spice {deck outputs} {
     set start [clock milliseconds]
     set failed [catch {exec ngspice -b $deck > $log 2>@1}]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    checked $deck $failed $outputs
+    puts [format "%-24s %8.1f s wall" [file tail $deck] $seconds]
+    return $seconds
+}
+
+# The checks of a finished run of deck, failed its exit status
+proc model::checked {deck failed outputs} {
+    set log [file rootname $deck].log
     set text [slurp $log]
     foreach pattern {{(?m)^Error} {(?im)error:} {(?i)timestep too small} {(?i)simulation\(s\) aborted} {(?i)no convergence} {(?i)transient op started}} {
         if {[regexp $pattern $text line]} {
@@ -88,8 +104,6 @@ proc model::spice {deck outputs} {
             error "$deck wrote no $output (see $log)"
         }
     }
-    puts [format "%-24s %8.1f s wall" [file tail $deck] $seconds]
-    return $seconds
 }
 
 proc model::figure {name value} {
@@ -171,12 +185,98 @@ proc model::buffers {fields vdd} {
         level_slope [dict get $level slope] level_offset [dict get $level intercept]]
 }
 
-# One ngspice run that holds the bridge at each input in rising order, the
-# first for preset and every other for hold, and measures the spacings over
-# the last window of each hold, once the buffers, ladder and leg filter have
-# settled with the ring running. Returns {seconds results}, results a dict
-# of input to spacings.
-proc model::ring_steps {fields levels preset hold window vdd} {
+# Stepped runs that hold the bridge at each input in rising order, the
+# first input of a run for preset and every other for hold, and measure the
+# spacings over the last window of each hold, once the buffers, ladder and
+# leg filter have settled with the ring running. The sixteen steps between
+# the inputs are shared out in rising order among the given number of
+# runs, so that each run after the first starts at the last input of the
+# run before, held for preset and not kept, and every input after the
+# lowest is measured a step of 0.025 VDD above the one before it, as in one
+# run. The runs start at once in folders chain0, chain1, ... under folder,
+# one ngspice thread each, and ring_wait collects them.
+proc model::ring_start {fields levels preset hold window vdd folder chains} {
+    set levels [lsort -real $levels]
+    set steps [expr {[llength $levels] - 1}]
+    set size [expr {($steps + $chains - 1) / $chains}]
+    file delete -force $folder
+    set here [pwd]
+    set runs {}
+    for {set first 0; set n 0} {$first == 0 || $first < $steps} {incr first $size; incr n} {
+        set group [lrange $levels $first [expr {$first + $size}]]
+        set kept [expr {$first == 0 ? $group : [lrange $group 1 end]}]
+        set dir [file normalize [file join $folder chain$n]]
+        file mkdir $dir
+        lassign [ring_plan $fields $group $preset $hold $window $vdd] deckFields ends
+        cd $dir
+        deck ring_steps.sp ring_steps.sp $deckFields
+        exec sh -c {ngspice -b ring_steps.sp > ring_steps.log 2>&1; echo $? > status.txt} &
+        cd $here
+        lappend runs [dict create dir $dir levels $group kept $kept ends $ends]
+    }
+    return [dict create folder $folder start [clock milliseconds] runs $runs]
+}
+
+# Waits for the runs of each of handles (from ring_start), checks them and
+# reads them. Returns one dict a handle: seconds (wall time until its last
+# run ended), cpu (ngspice's analysis time, summed over its runs), results
+# (input to spacings, at the inputs kept) and runs (dir, levels, kept and
+# ends of each).
+proc model::ring_wait {handles window} {
+    set waiting {}
+    foreach handle $handles {
+        foreach run [dict get $handle runs] {
+            lappend waiting [dict get $run dir]
+        }
+    }
+    set ended {}
+    while {[llength $waiting]} {
+        set left {}
+        foreach dir $waiting {
+            if {[file exists [file join $dir status.txt]]} {
+                dict set ended $dir [clock milliseconds]
+            } else {
+                lappend left $dir
+            }
+        }
+        set waiting $left
+        if {[llength $waiting]} {
+            after 2000
+        }
+    }
+    set here [pwd]
+    set collected {}
+    foreach handle $handles {
+        set results {}
+        set cpu 0.0
+        set last [dict get $handle start]
+        foreach run [dict get $handle runs] {
+            cd [dict get $run dir]
+            set status [string trim [slurp status.txt]]
+            checked ring_steps.sp [expr {$status ne "0"}] ring_steps.txt
+            if {![regexp -line {^Total analysis time \(seconds\) = (\S+)\s*$} [slurp ring_steps.log] -> seconds]
+                    || ![string is double -strict $seconds]} {
+                error "[dict get $run dir]/ring_steps.log holds no analysis time"
+            }
+            set read [ring_read ring_steps.txt [dict get $run levels] [dict get $run ends] $window]
+            foreach level [dict get $run kept] {
+                dict set results $level [dict get $read $level]
+            }
+            cd $here
+            set cpu [expr {$cpu + $seconds}]
+            set last [expr {max($last, [dict get $ended [dict get $run dir]])}]
+        }
+        set wall [expr {($last - [dict get $handle start]) / 1000.0}]
+        puts [format "%-24s %8.1f s wall, %d runs" [dict get $handle folder] $wall [llength [dict get $handle runs]]]
+        lappend collected [dict create seconds $wall cpu $cpu results $results runs [dict get $handle runs]]
+    }
+    return $collected
+}
+
+# Fields of ring_steps.sp for the inputs, and the end of each hold
+proc model::ring_plan {fields levels preset hold window vdd} {
+    variable pace
+    variable step
     set levels [lsort -real $levels]
     set edge 1e-9
     set points [list 0 [format %.6g [expr {[lindex $levels 0] * $vdd}]]]
@@ -193,21 +293,27 @@ proc model::ring_steps {fields levels preset hold window vdd} {
     }
     set stop [lindex $ends end]
     set delay [expr {$preset - $window - 3e-9}]
-    set fields [dict merge $fields [dict create \
+    set fields [dict merge [dict create PACE [format %.6g $pace] LIMIT [format %.6g $step]] $fields [dict create \
         STEPS  [join $points " "] \
         LOWEST [lindex $levels 0] \
         WINDOW [format "pulse(0 1 %.6g 1n 1n %.6g %.6g)" $delay [expr {$window + 2e-9}] $hold] \
         STOP   [format %.6g $stop]]]
-    set seconds [spice [deck ring_steps.sp ring_steps.sp $fields] ring_steps.txt]
-    set table [wave::read ring_steps.txt]
+    return [list $fields $ends]
+}
+
+# Spacings at each input from a stepped run's table (path), over the last
+# window of each hold
+proc model::ring_read {path levels ends window} {
+    set levels [lsort -real $levels]
+    set table [wave::read $path]
     set results {}
     foreach level $levels end $ends {
         if {[catch {ring::spacings $table [expr {$end - $window}] $end} result]} {
-            error "ring_steps.txt, input $level VDD: $result"
+            error "$path, input $level VDD: $result"
         }
         dict set results $level $result
     }
-    return [list $seconds $results]
+    return $results
 }
 
 proc model::jitter {fields} {
@@ -294,6 +400,7 @@ proc model::main {} {
     variable preset
     variable hold
     variable window
+    variable chains
     variable rate
     variable samples
     variable tone_bin
@@ -318,7 +425,8 @@ proc model::main {} {
 
     # ring in place, settled at every input
     set all [lsort -real [concat $fit $check]]
-    lassign [ring_steps $fields $all $preset $hold $window $vdd] ringSeconds results
+    set ring [lindex [ring_wait [list [ring_start $fields $all $preset $hold $window $vdd ring_steps $chains]] $window] 0]
+    set results [dict get $ring results]
 
     # stage jitter
     set jitter [jitter $fields]
@@ -377,12 +485,17 @@ proc model::main {} {
 
     # run times
     figure buffers_run_s [dict get $buffers seconds]
-    figure ring_run_s $ringSeconds
+    figure ring_run_s [dict get $ring seconds]
+    figure ring_cpu_s [dict get $ring cpu]
     figure noise_run_s [dict get $jitter seconds]
     figure tone_run_s $toneSeconds
 }
 
-if {[catch {model::main} message]} {
-    puts stderr "model/run.tcl: $message"
-    exit 1
+# The study of the stepped run's time steps (study/model_steps.tcl) sources
+# this file for its procedures alone.
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {model::main} message]} {
+        puts stderr "model/run.tcl: $message"
+        exit 1
+    }
 }

@@ -94,7 +94,9 @@ under `$PDK_ROOT`:
 `make test` is the test command of CI (`.ci/run`). `make flow` runs the
 OpenROAD flow of the logic on its own (`build/flow`). `make window` runs the
 window study of the ring (`doc/window_study.rst`), `make crossings` the block
-benches at the crossings of the operating range (`doc/crossings.rst`) and
+benches at the crossings of the operating range (`doc/crossings.rst`),
+`make model_steps` the model bench's stepped run against the same run at
+converged steps (datasheet, section 4.1),
 `make inl_baseline` the unlinearised baseline (`doc/inl_baseline.rst`), and
 `make plots` the datasheet's plots from the last signoff run; none of them
 gates anything.
@@ -118,7 +120,7 @@ the specification not built yet, each with its reason.
 | `rtl/` | the logic in SystemVerilog, one module a file, and the co-simulation wrapper |
 | `model/` | the real-number model of the channel and its testbench, the ring edge model, and the block-run decks and driver of the `model` bench |
 | `flow/` | synthesis script, and the ORFS configuration, constraints and script of the OpenROAD flow |
-| `study/` | the window study's decks and driver, and the crossings configuration |
+| `study/` | the window study's decks and driver, the crossings configuration, and the configuration and driver of the model's step study |
 | `tools/` | measurement and netlist scripts in Tcl |
 | `tb/` | the logic bench: testbenches of the channel logic, the decimator and reset, and their driver script |
 | `tests/` | tcltest cases of the scripts, their test inputs, the directed testbenches of the logic and the planted faults |
