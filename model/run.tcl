@@ -16,13 +16,15 @@ namespace eval model {
     variable hold   105e-9
     variable window 25e-9
 
-    # step limit of the stepped run, and frequency of the pacing sines that
-    # hold the steps short in each measuring window (ring_steps.sp)
+    # step limit of the stepped runs, and frequency of the pacing sines that
+    # hold the steps short in each measuring window (ring_steps.sp): 14 GHz
+    # holds them near 10 ps, where the ring reads within 0.2% of span of the
+    # converged run at ff_hot (make model_steps)
     variable step 50e-12
-    variable pace 5.2e9
+    variable pace 14e9
 
-    # stepped runs that share the inputs, run at once
-    variable chains 1
+    # stepped runs that share the inputs and run at once, for the time
+    variable chains 2
 
     # tone record at 200 kS/s: 1024 samples, bin 79 (15.43 kHz), -6 dBFS
     variable rate      200e3
