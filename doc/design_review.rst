@@ -16,8 +16,8 @@ cut of the whole channel was then read as a design review (RV1 to RV6), and
 the plan as changed after it was read again (AR1 to AR5). Sections 6 to 9
 hold the later readings: of the extracted core and the model (RV7 to RV11),
 of the plan for the balance of the bows (BR1 to BR5), of the landed
-balance (RV12 to RV15), and of the model's fit and the typical crossings
-(RV16, RV17). Each table gives the failing case, its severity,
+balance (RV12 to RV15), and of the model's fit, the typical crossings and
+the model's steps (RV16 to RV18). Each table gives the failing case, its severity,
 the fix taken and the test or run that covers it, and says whether that
 test exists in the project yet.
 
@@ -695,7 +695,7 @@ channel runs. Its findings are listed in the following table.
 9. Review of the model and the typical crossings
 ================================================
 
-Two later findings are listed in the following table.
+Three later findings are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -717,3 +717,9 @@ Two later findings are listed in the following table.
      - Main row missed
      - Wider inverter PMOS, narrower tails, 2R/3 at ctl7
      - ``make crossings``, twelve crossings
+   * - RV18
+     - The model's stepped run read the ring 1.74% of span slow at ff_hot
+       against converged steps.
+     - Row judged on an unconverged run
+     - Window steps near 10 ps, two runs at once
+     - ``make model_steps``, four corners

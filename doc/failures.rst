@@ -463,3 +463,55 @@ the middle. The drawn core reads 0.497% at tt, 0.600% at ss_cold, 0.409% at
 ff_hot and 0.454% at ff_cold in the whole CI run of commit 20e1ecd, and
 0.541% at tt, -40 C, 1.32 V in ``make crossings``.
 
+
+6. The model's stepped run at ff_hot
+====================================
+
+The model bench fits the model to a stepped run of the extracted core and
+judges its agreement against that same run, so no CI row could see an
+error of the run itself. Against the same run with its step limit halved
+and its window pacing doubled until the nine check frequencies moved by
+less than 0.1% of span (``signoff sim study/model_steps.toml model_steps
+--corner ff_hot`` on commit c25e3a6; reference at a 6.25 ps limit and
+41.6 GHz pacing, last move 0.046%), the run of commit 25a0253 read the ring
+1.34 to 1.74% of span slow at ff_hot, where 1% of span is 0.12% of the ring
+frequency. Its trapezoidal steps near 28 ps in the measuring windows slow
+the ring; with the step limit left at 50 ps and only the windows' steps
+halved, the frequencies came within 0.03% of span of the reference chain,
+so the error sits in the windows.
+
+The following table gives single stepped runs at ff_hot against that
+reference: the largest distance and the mean distance at the nine check
+inputs, in % of span, and the time points of the run (a measure of its
+cost that does not depend on the load beside it).
+
+===================================  ====  ========  =======  ===========
+Steps in the windows                 Runs  Largest   Mean     Time points
+===================================  ====  ========  =======  ===========
+5.2 GHz, 50 ps limit (earlier)       1     1.740     -1.551   49,951
+10.4 GHz                             1     0.362     -0.312   71,885
+13.9 GHz                             1     0.188     -0.155   86,593
+13.9 GHz, 100 ps limit               1     0.179     -0.163   91,775
+15.6 GHz                             1     0.142     -0.112   93,663
+20.8 GHz                             1     0.057     -0.039   115,771
+20.8 GHz, no input held first        2     0.057     -0.039
+20.8 GHz                             2     0.052     -0.038
+14 GHz (chosen)                      2     0.181     -0.148
+===================================  ====  ========  =======  ===========
+
+The error falls with the square of the step, as trapezoidal steps should,
+and the time points grow with the pacing; a longer limit outside the
+windows saves nothing, since the ring's own truncation error holds those
+steps near 44 ps. Two runs of 0.300 to 0.500 and 0.500 to 0.700 VDD at
+once keep the run's wall time. Without 0.500 VDD held first, the second
+run read 0.034 MHz (0.11% of span) low at its first input, 0.525 VDD, a
+knot of the model, after 200 ns from its operating point; with it, the two
+runs read within 0.003 MHz of one run at every input. The runs with two
+stepped runs are model bench runs (``signoff sim`` on commit c25e3a6 with
+the pacing and the runs changed), the others runs of the stepped deck
+alone.
+
+With 14 GHz and two runs, ``make model_steps`` on commit f2e23a1 met both
+of its rows at every corner: 0.095% at tt, 0.029% at ss_cold, 0.221% at
+ff_hot and 0.118% at ff_cold, with the references' last moves 0.032 to
+0.085% (datasheet, section 4.1).
