@@ -205,7 +205,8 @@ corner where it occurs.
      - 0.191
      - tt
      - model against extracted
-     - met
+     - met against the run it is fitted to; fails at ff_hot against
+       converged steps, about 1.6% (section 4.1)
    * - Stretch: INL (% of span)
      - at most 0.5
      - 0.600
@@ -251,24 +252,33 @@ ff_cold     177.2            490.9         0.46      47.3          0.084
 Gain and offset are those of the best-fit line of ring frequency against the
 bridge midpoint, with the offset at 0.5 VDD, before any calibration. The
 model's INL is taken from the same line over the 17 steps of the INL bench.
-The model is fitted to a stepped run of the extracted core over the INL
-bench's 17 inputs (200 ns at the first, 105 ns at each other), taken as two
-runs at once, 0.3 to 0.5 VDD and 0.5 to 0.7 VDD, the second with 0.5 VDD
-held first and not kept, so that every input above the lowest follows a
-step of 0.025 VDD. Its knots are at the eight odd steps, and the agreement
-is its largest distance from that run's settled frequencies at the nine
-even steps, 0.3 to 0.7 VDD.
+The model is fitted to one stepped run of the extracted core over the INL
+bench's 17 inputs (200 ns at the first, 105 ns at each other), with its
+knots at the eight odd steps, and the agreement is its largest distance from
+that run's settled frequencies at the nine even steps, 0.3 to 0.7 VDD.
 
-The stepped runs take trapezoidal steps at reltol 1e-3 with a 50 ps limit,
-held near 10 ps in each measuring window by pacing at 14 GHz. The following
-table gives their distance from the same runs with the step limit halved
-and the pacing doubled until the last halving moved the nine frequencies by
-less than 0.1% of span, in % of span at the nine even steps, with the
-ngspice analysis times of both, summed over the two runs (``make
-model_steps`` on commit f2e23a1, the four corners at once, up to 24 runs
-on 8 cores, which lengthens the times; rows
-``model_steps``, at most 1.0%, and ``model_steps_reference``, at most 0.1%,
-met at every corner).
+The model agreement fails at ff_hot against the converged core. The stepped
+run takes trapezoidal steps at reltol 1e-3 with a 50 ps limit, paced near
+28 ps in each measuring window (5.2 GHz). Against the same run with its
+step limit halved and its pacing doubled until the nine frequencies moved
+by less than 0.1% of span, it reads the ring 1.34 to 1.74% of span slow at
+ff_hot (``signoff sim study/model_steps.toml model_steps --corner ff_hot``
+on commit c25e3a6, reference at 6.25 ps and 41.6 GHz, last move 0.046%;
+study row ``model_steps`` 1.740%, at most 1.0%). The model, whose agreement
+row compares it with that same run (0.147%), so lies about 1.6% of span off
+the converged core at ff_hot, against the specification's 1%. The other
+corners were not run in the study with these settings.
+
+Pacing at 14 GHz, with the inputs shared between two runs at once (0.3 to
+0.5 VDD, and 0.5 to 0.7 VDD with 0.5 VDD held first and not kept), meets
+the study's rows at every corner, as the following table gives (``make
+model_steps`` on commit f2e23a1, the four corners at once, up to 24 runs on
+8 cores, which lengthens the times; largest and mean distance at the nine
+even steps and the reference's last move in % of span, and the ngspice
+analysis times of the deck and the reference, summed over the two runs).
+It took the whole CI run of commit 843d647 to 2642 s and 287.9 CPU minutes,
+over the 40 minutes that CI may take, so CI keeps 5.2 GHz and the row stays
+pending (``signoff/pending``, key ``model_steps``).
 
 ==========  =========  ========  ==========  =================  =========  =========
 Corner      Largest    Mean      Last move   Reference steps    Deck (s)   Ref. (s)
@@ -278,13 +288,6 @@ ss_cold     0.029      -0.012    0.032       12.5 ps, 56 GHz    1531       3186
 ff_hot      0.221      -0.190    0.085       12.5 ps, 56 GHz    1641       3224
 ff_cold     0.118      -0.103    0.059       6.25 ps, 112 GHz   1927       2674
 ==========  =========  ========  ==========  =================  =========  =========
-
-The runs read the ring slow on the mean at every corner, most at ff_hot,
-whose span is the smallest against its frequency (12%). The references themselves
-move by 0.03 to 0.11% of span from one halving to the next, and at ff_cold
-the last halving read lower than the one before it. The model's distance
-from the converged core is at most its agreement plus the distance above,
-within the references' own moves.
 
 4.2 Logic
 ---------
@@ -381,6 +384,7 @@ Row                                    Limit         Best figure and reason
 =====================================  ============  ==========================================
 Frequency span, every corner           400 MHz       30.7 MHz at ff_hot; out of reach
 Stretch INL                            0.5%          0.600% at ss_cold
+Model against converged core, ff_hot   1.0%          about 1.6%; see section 4.1
 =====================================  ============  ==========================================
 
 The frequency span is out of reach with INL held near 1%: a span of

@@ -721,5 +721,5 @@ Three later findings are listed in the following table.
      - The model's stepped run read the ring 1.74% of span slow at ff_hot
        against converged steps.
      - Row judged on an unconverged run
-     - Window steps near 10 ps, two runs at once
+     - Steps near 10 ps meet it but exceed CI's time; pending
      - ``make model_steps``, four corners

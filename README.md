@@ -50,7 +50,7 @@ the error budget and the plots.
 | Smallest rise of eight-code averages on the ramp, counts | at least 0.125 | 1.0 | ff_hot | extracted, logic in d_cosim | met |
 | Power at mid-scale, logic included, mW | at most 2.0 | 1.425 (analog 0.874, ring-rate flops 0.073, clock-rate logic 0.478 as a Liberty estimate) | tt | extracted core, kit's cells, Liberty estimate | met |
 | SNDR at -6 dBFS in 50 kHz, dB | at least 36 | 45.7 (tt 50.1, ff_hot 50.7, ff_cold 47.3) | ss_cold | model | met |
-| Model against extracted core, % of span | at most 1.0 | 0.191 (ss_cold 0.187, ff_hot 0.147, ff_cold 0.084) | tt | model against the core's settled steps | met |
+| Model against extracted core, % of span | at most 1.0 | 0.191 (ss_cold 0.187, ff_hot 0.147, ff_cold 0.084) | tt | model against the core's settled steps | met against that run; fails at ff_hot against converged steps (about 1.6%, `make model_steps`; pending) |
 | Logic bench, failed checks | 0 | 0 | | RTL | met |
 | Reset test, unknown outputs | 0 | 0 | | RTL | met |
 | Setup slack of the routed logic, ns | at least 0 | 0.118 (fast corner 0.418) | | routed | met |
