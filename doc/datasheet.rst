@@ -115,7 +115,10 @@ core (ladder, ring and phase buffers) is simulated from its capacitance-only
 extraction, and the bias, buffers and divider from their schematics, as they
 are not drawn yet. The model rows come from the real-number model, whose
 parameters are taken from block runs of the extracted core at the same
-corner. The following table gives the worst figure of each row and the
+corner. The model rows, and the model figures of sections 4.1 and 5, come
+from the whole CI run of commit 843d647, whose model bench takes the
+stepped runs of section 4.1; every other figure of that run equals the one
+given here. The following table gives the worst figure of each row and the
 corner where it occurs.
 
 .. list-table::
@@ -196,17 +199,16 @@ corner where it occurs.
      - met
    * - SNDR, -6 dBFS tone, 50 kHz band (dB)
      - at least 36
-     - 45.7 (tt 50.1, ff_hot 50.7, ff_cold 47.3)
+     - 46.0 (tt 49.9, ff_hot 50.0, ff_cold 51.4)
      - ss_cold
      - model
      - met
    * - Model against extracted core, nine inputs (% of span)
      - at most 1.0
-     - 0.191
-     - tt
+     - 0.187
+     - ss_cold
      - model against extracted
-     - met against the run it is fitted to; fails at ff_hot against
-       converged steps, about 1.6% (section 4.1)
+     - met
    * - Stretch: INL (% of span)
      - at most 0.5
      - 0.600
@@ -215,7 +217,7 @@ corner where it occurs.
      - missed (stretch)
    * - Stretch: SNDR (dB)
      - at least 44
-     - 45.7
+     - 46.0
      - ss_cold
      - model
      - met (stretch)
@@ -243,42 +245,32 @@ following table (figures of the model bench in the same CI run).
 ==========  ===============  ============  ========  ============  ================
 Corner      Gain (MHz/V)     Offset (MHz)  INL (%)   SNDR (dB)     Agreement (%)
 ==========  ===============  ============  ========  ============  ================
-tt          91.9             250.0         0.53      50.1          0.191
-ss_cold     83.8             162.5         0.53      45.7          0.187
-ff_hot      58.0             258.1         0.38      50.7          0.147
-ff_cold     177.2            490.9         0.46      47.3          0.084
+tt          91.8             250.2         0.48      49.9          0.182
+ss_cold     83.7             162.6         0.56      46.0          0.187
+ff_hot      58.3             258.6         0.38      50.0          0.148
+ff_cold     175.6            491.3         0.32      51.4          0.091
 ==========  ===============  ============  ========  ============  ================
 
 Gain and offset are those of the best-fit line of ring frequency against the
 bridge midpoint, with the offset at 0.5 VDD, before any calibration. The
 model's INL is taken from the same line over the 17 steps of the INL bench.
-The model is fitted to one stepped run of the extracted core over the INL
-bench's 17 inputs (200 ns at the first, 105 ns at each other), with its
-knots at the eight odd steps, and the agreement is its largest distance from
-that run's settled frequencies at the nine even steps, 0.3 to 0.7 VDD.
+The model is fitted to a stepped run of the extracted core over the INL
+bench's 17 inputs (200 ns at the first, 105 ns at each other), taken as two
+runs at once, 0.3 to 0.5 VDD and 0.5 to 0.7 VDD, the second with 0.5 VDD
+held first and not kept, so that every input above the lowest follows a
+step of 0.025 VDD. Its knots are at the eight odd steps, and the agreement
+is its largest distance from that run's settled frequencies at the nine
+even steps, 0.3 to 0.7 VDD.
 
-The model agreement fails at ff_hot against the converged core. The stepped
-run takes trapezoidal steps at reltol 1e-3 with a 50 ps limit, paced near
-28 ps in each measuring window (5.2 GHz). Against the same run with its
-step limit halved and its pacing doubled until the nine frequencies moved
-by less than 0.1% of span, it reads the ring 1.34 to 1.74% of span slow at
-ff_hot (``signoff sim study/model_steps.toml model_steps --corner ff_hot``
-on commit c25e3a6, reference at 6.25 ps and 41.6 GHz, last move 0.046%;
-study row ``model_steps`` 1.740%, at most 1.0%). The model, whose agreement
-row compares it with that same run (0.147%), so lies about 1.6% of span off
-the converged core at ff_hot, against the specification's 1%. The other
-corners were not run in the study with these settings.
-
-Pacing at 14 GHz, with the inputs shared between two runs at once (0.3 to
-0.5 VDD, and 0.5 to 0.7 VDD with 0.5 VDD held first and not kept), meets
-the study's rows at every corner, as the following table gives (``make
-model_steps`` on commit f2e23a1, the four corners at once, up to 24 runs on
-8 cores, which lengthens the times; largest and mean distance at the nine
-even steps and the reference's last move in % of span, and the ngspice
-analysis times of the deck and the reference, summed over the two runs).
-It took the whole CI run of commit 843d647 to 2642 s and 287.9 CPU minutes,
-over the 40 minutes that CI may take, so CI keeps 5.2 GHz and the row stays
-pending (``signoff/pending``, key ``model_steps``).
+The stepped runs take trapezoidal steps at reltol 1e-3 with a 50 ps limit,
+held near 10 ps in each measuring window by pacing at 14 GHz. The following
+table gives their distance from the same runs with the step limit halved
+and the pacing doubled until the last halving moved the nine frequencies by
+less than 0.1% of span, in % of span at the nine even steps, with the
+ngspice analysis times of both, summed over the two runs (``make
+model_steps`` on commit f2e23a1, the four corners at once, up to 24 runs
+on 8 cores, which lengthens the times; rows ``model_steps``, at most 1.0%,
+and ``model_steps_reference``, at most 0.1%, met at every corner).
 
 ==========  =========  ========  ==========  =================  =========  =========
 Corner      Largest    Mean      Last move   Reference steps    Deck (s)   Ref. (s)
@@ -288,6 +280,14 @@ ss_cold     0.029      -0.012    0.032       12.5 ps, 56 GHz    1531       3186
 ff_hot      0.221      -0.190    0.085       12.5 ps, 56 GHz    1641       3224
 ff_cold     0.118      -0.103    0.059       6.25 ps, 112 GHz   1927       2674
 ==========  =========  ========  ==========  =================  =========  =========
+
+The runs read the ring slow on the mean at every corner, most at ff_hot,
+whose span is the smallest against its frequency (12%). The references
+themselves move by 0.03 to 0.11% of span from one halving to the next, and
+at ff_cold the last halving read lower than the one before it. The model's
+distance from the converged core is at most its agreement plus the
+distance above, within the references' own moves: at most 0.37% of span,
+at ff_hot.
 
 4.2 Logic
 ---------
@@ -343,20 +343,21 @@ figure, so the clock-rate estimate is likely on the high side.
 
 The budget of the SNDR at -6 dBFS in the 50 kHz band is given in the
 following table, at ss_cold, the worst corner, from the model bench of the
-same CI run, with the mismatch row from the INL bench at tt.
+whole CI run of commit 843d647, with the mismatch row from the INL bench at
+tt.
 
 =============================================  ============  ===============================
 Contribution                                   Figure        Note
 =============================================  ============  ===============================
-INL of ring and ladder, model, ss_cold         0.53%         sets the harmonics
-INL of the core's own frequencies, 17 inputs   0.61%         the model bench's stepped run
+INL of ring and ladder, model, ss_cold         0.56%         sets the harmonics
+INL of the core's own frequencies, 17 inputs   0.64%         the model bench's stepped run
 Input buffer gain error                        -0.08%        gain 0.99922, shifts gain only
 Input buffer offset                            0.21 mV       0.05% of the 432 mV range
 Level buffer offset                            0.14 mV       shifts offset only
 Mismatch, worst of 10 samples at tt            0.615%        against 0.497% nominal
 Jitter per stage, estimate                     349 fs        random walk of the phase
 Quantisation                                   1/16 period   first-order shaped, OSR 250
-SNDR, all of the above in the model            45.7 dB       limit 36 dB
+SNDR, all of the above in the model            46.0 dB       limit 36 dB
 =============================================  ============  ===============================
 
 The harmonics of the remaining bow set the SNDR. The noise floor of the
@@ -384,7 +385,6 @@ Row                                    Limit         Best figure and reason
 =====================================  ============  ==========================================
 Frequency span, every corner           400 MHz       30.7 MHz at ff_hot; out of reach
 Stretch INL                            0.5%          0.600% at ss_cold
-Model against converged core, ff_hot   1.0%          about 1.6%; see section 4.1
 =====================================  ============  ==========================================
 
 The frequency span is out of reach with INL held near 1%: a span of

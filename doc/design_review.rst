@@ -329,42 +329,43 @@ log's last change.
 ----------
 
 The following table gives the CPU minutes of each part in the whole CI runs
-of commits 1593b62, 7573cc9 and 20e1ecd, and the budget. Commit 7573cc9 ran
-the INL bench at the four typical crossings in a configuration of its own,
-started beside the channel's last runs; commit 20e1ecd runs them in ``make
-crossings``, outside CI. The model and its planted fault run the settled,
-stepped ring run of the extracted core since commit ad6c71f.
+of commits 7573cc9, 20e1ecd, 57f0e21 and 843d647, and the budget. Commit
+7573cc9 ran the INL bench at the four typical crossings in a configuration
+of its own; since commit 20e1ecd they run in ``make crossings``, outside CI.
+Commit 57f0e21 has the model bench's earlier stepped run (5.2 GHz pacing,
+one run), and commit 843d647 its present one (14 GHz, two runs at once);
+those two ran on the same machine the same day.
 
-==============================  =====  ========  ========  ========  ========
-Part                            Runs   1593b62   7573cc9   20e1ecd   Budget
-==============================  =====  ========  ========  ========  ========
-inl, 4 corners and 10 samples   14     121.1     145.6     135.1     205
-channel                         4      34.3      38.4      32.5      26
-startup                         4      26.7      29.0      26.5      21
-model                           4      16.5      26.5      20.8      14
-flow, power, loop, logic        7      10.4      12.7      9.8       12
-planted faults, run last        10     16.0      25.4      21.2      14
-core, buffer and bias           8      5.8       8.3       5.4       8
-inl at the typical crossings    4                47.4
-Whole run                              231.0     333.3     251.3     300
-Wall time (s)                          2346      2639      2326      2400
-==============================  =====  ========  ========  ========  ========
+==============================  =====  ========  ========  ========  ========  ========
+Part                            Runs   7573cc9   20e1ecd   57f0e21   843d647   Budget
+==============================  =====  ========  ========  ========  ========  ========
+inl, 4 corners and 10 samples   14     145.6     135.1     138.2     145.0     205
+channel                         4      38.4      32.5      37.8      39.6      26
+startup                         4      29.0      26.5      30.6      30.9      21
+model                           4      26.5      20.8      24.3      23.4      14
+flow, power, loop, logic        7      12.7      9.8       12.4      12.8      12
+planted faults, run last        10     25.4      21.2      23.9      26.2      14
+core, buffer and bias           8      8.3       5.4       6.5       10.0      8
+inl at the typical crossings    4      47.4
+Whole run                              333.3     251.3     273.6     287.9     300
+Wall time (s)                          2639      2326      2565      2642      2400
+==============================  =====  ========  ========  ========  ========  ========
 
-The run of commit 20e1ecd stays within the 300 CPU minutes and the 40
-minutes, with 49 CPU minutes and 74 s to spare. The channel, start-up, model
-and fault lines run over their own lines, and the INL line under its own,
+The runs of commits 57f0e21 and 843d647 stay within the 300 CPU minutes but
+not within the 40 minutes, with the earlier and the present stepped run
+alike: the channel's run at ff_cold took 15.4 and 16.0 minutes there, 12.9
+in the run of commit 20e1ecd. The present stepped run adds 77 s and 14.3
+CPU minutes to the run of the same day. The channel, start-up, model and
+fault lines run over their own lines, and the INL line under its own,
 because a run's wall time grows with the load beside it (the fourteen INL
-runs took 121.1 and 135.1 minutes with the same deck). The model and its
-fault cost 9 CPU minutes more than in the run of commit 1593b62, for the
-settled runs that the agreement row needs. With the typical crossings in CI
-the run took 2639 s and 333.3 CPU minutes, over both limits, so they run in
-``make crossings`` (``doc/crossings.rst``).
+runs took 135.1 to 145.0 minutes with the same deck).
 
 The wall time is set by the order of the runs, which the locked rows fix.
 The fourteen INL runs fill two waves of about 10 minutes each, the
 channel's run at ff_cold (12.9 minutes) starts only when the second wave
 ends, and the planted fault then reruns the model's four corners at once
-(6.3 minutes at ff_cold), beside the smaller configurations. A shorter
+(6.3 minutes at ff_cold in the run of commit 20e1ecd, 6.8 in those of
+commits 57f0e21 and 843d647), beside the smaller configurations. A shorter
 channel run at ff_cold or a cheaper model bench is the next saving, since
 each sits on the path that sets the wall time.
 
@@ -487,7 +488,8 @@ they are, for the following reasons.
   1e-3 took 220 s in place of 245 s at tt and 247 s in place of 347 s at
   ff_cold (single ``signoff sim`` runs, four at once on commit 7573cc9), but
   moved the agreement at ff_cold from 0.084 to 0.844% and the model's INL
-  from 0.46 to 1.12%, so the run keeps reltol 1e-3.
+  from 0.46 to 1.12%, so the run keeps reltol 1e-3. The stepped run has
+  since taken finer window steps and two runs at once (section 9, RV18).
 
 5.5 Time-outs
 -------------
@@ -721,5 +723,5 @@ Three later findings are listed in the following table.
      - The model's stepped run read the ring 1.74% of span slow at ff_hot
        against converged steps.
      - Row judged on an unconverged run
-     - Steps near 10 ps meet it but exceed CI's time; pending
+     - Window steps near 10 ps, two runs at once
      - ``make model_steps``, four corners

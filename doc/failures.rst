@@ -516,16 +516,15 @@ of its rows at every corner: 0.095% at tt, 0.029% at ss_cold, 0.221% at
 ff_hot and 0.118% at ff_cold, with the references' last moves 0.032 to
 0.085% (datasheet, section 4.1).
 
-The whole CI run of commit 843d647, with those settings, passed but took
-2642 s and 287.9 CPU minutes, over the 40 minutes that CI may take. The
-model's eight runs at once beside the channel's runs stretched the
-channel's run at ff_cold from 12.9 to 16.0 minutes, and the planted fault's
-model runs after it took 6.8 minutes; the INL runs took 145.0 minutes in
-all against 135.1 in the run of commit 20e1ecd. One run at 14 GHz would
-make the fault's model run at ff_cold about 10 minutes, so neither sharing
-fits the time. The model bench keeps 5.2 GHz and one run, and the row
-stays pending (key ``model_steps``); a measuring window fitted to the
-ring's period, which is shorter at the fast corners, is the remaining way
-to finer steps within the time. A gear run with its order raised to 3, 4
-or 6 (maxord) gave the same frequencies at each order, 2.117% of span off
-at ff_hot with 95,424 time points, so the order does not help.
+The whole CI run of commit 843d647, with those settings, passed in 2642 s
+and 287.9 CPU minutes, over the 40 minutes that CI may take. Commit 57f0e21,
+with the earlier stepped run (5.2 GHz, one run), took 2565 s and 273.6 CPU
+minutes on the same machine the same day, so the present run adds 77 s; the
+channel's run at ff_cold, which sets the wall time, took 16.0 and 15.4
+minutes there against 12.9 in the run of commit 20e1ecd. The earlier run is
+not kept, since it leaves the model 1.6% of span off the converged core at
+ff_hot and does not bring CI within its time either. A gear run with its
+order raised to 3, 4 or 6 (maxord) gave the same frequencies at each order,
+2.117% of span off at ff_hot with 95,424 time points, so the order does not
+help. A measuring window fitted to the ring's period, shorter at the fast
+corners, would take fewer fine steps; it is not built.

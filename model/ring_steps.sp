@@ -40,7 +40,7 @@ Xdut  mid p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 vdda vdd 0 chann
 * Window pacing as in the INL bench: three sines on small capacitors hold
 * the steps short from 2 ns before each window to its end, by their own
 * truncation error. The pacing frequency and the tran line's step limit
-* come from model/run.tcl (at 5.2 GHz, steps near 28 ps).
+* come from model/run.tcl (at 14 GHz, steps near 10 ps).
 .param pace=@PACE@
 Vwindow window 0 @WINDOW@
 Bpace1  pace1  0 V = v(window) * sin(2*pi*pace*time)

@@ -17,16 +17,14 @@ namespace eval model {
     variable window 25e-9
 
     # step limit of the stepped runs, and frequency of the pacing sines that
-    # hold the steps short in each measuring window (ring_steps.sp). At
-    # 5.2 GHz the steps sit near 28 ps, where the ring reads up to 1.74% of
-    # span slow at ff_hot against converged steps (make model_steps); 14 GHz
-    # with two runs at once reads within 0.22% but takes CI past its 40
-    # minutes (signoff/pending, model_steps)
+    # hold the steps short in each measuring window (ring_steps.sp): 14 GHz
+    # holds them near 10 ps, where the ring reads within 0.2% of span of the
+    # converged run at ff_hot (make model_steps)
     variable step 50e-12
-    variable pace 5.2e9
+    variable pace 14e9
 
-    # stepped runs that share the inputs and run at once
-    variable chains 1
+    # stepped runs that share the inputs and run at once, for the time
+    variable chains 2
 
     # tone record at 200 kS/s: 1024 samples, bin 79 (15.43 kHz), -6 dBFS
     variable rate      200e3
@@ -297,7 +295,7 @@ proc model::ring_plan {fields levels preset hold window vdd} {
     }
     set stop [lindex $ends end]
     set delay [expr {$preset - $window - 3e-9}]
-    set fields [dict merge [dict create PACE [format %gg [expr {$pace / 1e9}]] LIMIT [format %gp [expr {$step * 1e12}]]] $fields [dict create \
+    set fields [dict merge [dict create PACE [format %.6g $pace] LIMIT [format %.6g $step]] $fields [dict create \
         STEPS  [join $points " "] \
         LOWEST [lindex $levels 0] \
         WINDOW [format "pulse(0 1 %.6g 1n 1n %.6g %.6g)" $delay [expr {$window + 2e-9}] $hold] \

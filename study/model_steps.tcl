@@ -40,7 +40,7 @@ namespace eval study {}
 proc study::start {k fields levels vdd} {
     set pace [expr {$model::pace * 2 ** $k}]
     set limit [expr {$model::step / 2 ** $k}]
-    set handle [model::ring_start [dict merge $fields [dict create PACE [format %gg [expr {$pace / 1e9}]] LIMIT [format %gp [expr {$limit * 1e12}]]]] \
+    set handle [model::ring_start [dict merge $fields [dict create PACE [format %.6g $pace] LIMIT [format %.6g $limit]]] \
         $levels $model::preset $model::hold $model::window $vdd halving$k $model::chains]
     puts [format "halving %d: step limit %.4g ps, pace %.4g GHz, started" $k [expr {$limit * 1e12}] [expr {$pace / 1e9}]]
     return [dict merge $handle [dict create k $k pace $pace limit $limit]]

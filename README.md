@@ -31,7 +31,8 @@ the channel's code, and a sinc-squared filter decimates the codes by 125 to
 Every row of the specification is simulated and judged by `signoff run` in
 CI. The following table gives each row's worst figure over the corners (tt,
 ss_cold, ff_hot, ff_cold) from the whole CI run of commit 20e1ecd on a clean
-clone. The core (ladder, ring and phase buffers) is simulated from its
+clone, and the model rows from that of commit 843d647, whose other figures
+are the same. The core (ladder, ring and phase buffers) is simulated from its
 extraction, and the bias, buffers and divider from their schematics, as they
 are not drawn yet. The datasheet, `doc/datasheet.rst`, gives every corner,
 the error budget and the plots.
@@ -49,8 +50,8 @@ the error budget and the plots.
 | Smallest rise of eight-code averages on the ramp, tt, counts | at least 0.125 | 1.75 | tt | extracted, logic in d_cosim | met |
 | Smallest rise of eight-code averages on the ramp, counts | at least 0.125 | 1.0 | ff_hot | extracted, logic in d_cosim | met |
 | Power at mid-scale, logic included, mW | at most 2.0 | 1.425 (analog 0.874, ring-rate flops 0.073, clock-rate logic 0.478 as a Liberty estimate) | tt | extracted core, kit's cells, Liberty estimate | met |
-| SNDR at -6 dBFS in 50 kHz, dB | at least 36 | 45.7 (tt 50.1, ff_hot 50.7, ff_cold 47.3) | ss_cold | model | met |
-| Model against extracted core, % of span | at most 1.0 | 0.191 (ss_cold 0.187, ff_hot 0.147, ff_cold 0.084) | tt | model against the core's settled steps | met against that run; fails at ff_hot against converged steps (about 1.6%, `make model_steps`; pending) |
+| SNDR at -6 dBFS in 50 kHz, dB | at least 36 | 46.0 (tt 49.9, ff_hot 50.0, ff_cold 51.4) | ss_cold | model | met |
+| Model against extracted core, % of span | at most 1.0 | 0.187 (tt 0.182, ff_hot 0.148, ff_cold 0.091) | ss_cold | model against the core's settled steps, which lie within 0.221% of converged steps (`make model_steps`) | met |
 | Logic bench, failed checks | 0 | 0 | | RTL | met |
 | Reset test, unknown outputs | 0 | 0 | | RTL | met |
 | Setup slack of the routed logic, ns | at least 0 | 0.118 (fast corner 0.418) | | routed | met |
@@ -58,11 +59,11 @@ the error budget and the plots.
 | Routing and antenna violations | 0 | 0 | | routed | met |
 
 The stretch rows are printed and gate nothing: INL 0.600% against 0.5% at
-ss_cold is missed, and SNDR 45.7 dB against 44 dB is met. The four planted
+ss_cold is missed, and SNDR 46.0 dB against 44 dB is met. The four planted
 faults are each judged caught in the same run: the missing Miller capacitor
 (8.7 degrees at ff_cold), the swapped first difference (6822 failed
-checks), the ctl3 shunt returned to vin (SNDR 30.9 to 36.8 dB, below 36 dB
-at three corners) and the unit resistor left out of the drawn row (LVS).
+checks), the ctl3 shunt returned to vin (SNDR 31.5 to 36.7 dB in the run of
+commit 843d647, below 36 dB at three corners) and the unit resistor left out of the drawn row (LVS).
 
 The INL deck takes trapezoidal steps with the measuring windows paced near
 30 ps. A study of step limits, tolerances and pacing against a reference
@@ -76,9 +77,13 @@ the bend at the top of the range with typical devices at -40 C and 1.32 V.
 twelve crossings of supply, temperature and process; every row there but
 the span is met, with the INL at most 0.64% (`doc/crossings.rst`).
 
-CI run time: the whole CI run of commit 20e1ecd took 2326 s on 8 cores,
-and its runs added up to 251.3 CPU minutes, the longest being the channel
-at ff_cold with 12.9 minutes (`doc/design_review.rst`, section 5). `.ci/run`
+CI run time: the whole CI run of commit 843d647 took 2642 s on 8 cores,
+over the 40 minutes that CI may take, and its runs added up to 287.9 CPU
+minutes, the longest being the channel at ff_cold with 16.0 minutes. On the
+same machine the same day, commit 57f0e21, with the model bench's earlier
+stepped run, took 2565 s and 273.6 CPU minutes (channel at ff_cold 15.4
+minutes), where commit 20e1ecd had taken 2326 s and 251.3 (12.9 minutes);
+the design review record, section 5, gives the parts. `.ci/run`
 prints the summed time of each configuration at the end of its log.
 
 ## Building and testing
