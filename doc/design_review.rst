@@ -355,7 +355,11 @@ The runs of commits 57f0e21 and 843d647 stay within the 300 CPU minutes but
 not within the 40 minutes, with the earlier and the present stepped run
 alike: the channel's run at ff_cold took 15.4 and 16.0 minutes there, 12.9
 in the run of commit 20e1ecd. The present stepped run adds 77 s and 14.3
-CPU minutes to the run of the same day. The channel, start-up, model and
+CPU minutes to the run of the same day. The whole CI run of commit 80fa504,
+with the same product as commit 843d647 and two hours later, took 2776 s
+and 304.7 CPU minutes (channel at ff_cold 17.5 minutes, startup at ff_cold
+13.0), over both limits, so the run times on this machine moved by 5% with
+nothing changed. The channel, start-up, model and
 fault lines run over their own lines, and the INL line under its own,
 because a run's wall time grows with the load beside it (the fourteen INL
 runs took 135.1 to 145.0 minutes with the same deck).

@@ -82,8 +82,10 @@ over the 40 minutes that CI may take, and its runs added up to 287.9 CPU
 minutes, the longest being the channel at ff_cold with 16.0 minutes. On the
 same machine the same day, commit 57f0e21, with the model bench's earlier
 stepped run, took 2565 s and 273.6 CPU minutes (channel at ff_cold 15.4
-minutes), where commit 20e1ecd had taken 2326 s and 251.3 (12.9 minutes);
-the design review record, section 5, gives the parts. `.ci/run`
+minutes), where commit 20e1ecd had taken 2326 s and 251.3 (12.9 minutes).
+Commit 80fa504, with the same product as commit 843d647, took 2776 s and
+304.7 CPU minutes two hours later, over both limits. The design review
+record, section 5, gives the parts. `.ci/run`
 prints the summed time of each configuration at the end of its log.
 
 ## Building and testing
